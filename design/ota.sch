@@ -115,3 +115,13 @@ C {sg13g2_pr/cap_cpara.sym} 1200 1300 0 0 {name=CW5 model=cparasitic C=50f spice
 C {lab_pin.sym} 1200 1270 0 0 {name=l61 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 1330 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {output wire} 1140 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MC1 l=0.5u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l101 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 1600 0 0 {name=l102 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 1630 0 1 {name=l103 sig_type=std_logic lab=stage1p}
+C {lab_pin.sym} 20 1600 0 1 {name=l104 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1600 0 0 {name=MC2 l=0.5u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1570 0 1 {name=l105 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 480 1600 0 0 {name=l106 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 520 1630 0 1 {name=l107 sig_type=std_logic lab=stage1n}
+C {lab_pin.sym} 520 1600 0 1 {name=l108 sig_type=std_logic lab=tail}

@@ -55,6 +55,33 @@ def phase_margin(freq, loop):
     return math.exp(log_fc), 180 + math.degrees(phase_fc)
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Return ratio from a voltage and a current injection at one break (Tian's method).
+
+    voltage_ratio is -v(driver side)/v(load side) with a series source, and
+    current_ratio is i(into the driver)/i(into the load) with a shunt source.
+    """
+    tv = np.asarray(voltage_ratio, complex)
+    ti = np.asarray(current_ratio, complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def step_overshoot(time, value, start, stop):
+    """Overshoot of a step response past its final value, in percent of the step."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    before = value[time <= start]
+    after = value[(time > start) & (time <= stop)]
+    if not before.size or after.size < 10:
+        raise MeasureError(f"no step between {start:.4g} and {stop:.4g} s")
+    initial = before[-1]
+    final = after[-1]
+    step = final - initial
+    if step == 0:
+        raise MeasureError("the step has no height")
+    return max(0.0, 100 * np.max((after - final) / step))
+
+
 def uniform(time, value, start, stop, points):
     """The waveform resampled on `points` equal steps over [start, stop)."""
     time = np.asarray(time, float)

@@ -19,13 +19,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {tail 90 uA, PMOS unit density} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M1 l=0.5u w=144.6u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M1 l=0.5u w=270u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=stage1p}
 C {lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=tail}
 T {gm1 0.94 mS for fu 166 MHz, own n-well on tail} 440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M2 l=0.5u w=144.6u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M2 l=0.5u w=270u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 sig_type=std_logic lab=stage1n}
@@ -95,26 +95,6 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CCN model=cap_cmim w=20.82e-6 l=2
 C {lab_pin.sym} 1200 970 0 0 {name=l51 sig_type=std_logic lab=zeron}
 C {lab_pin.sym} 1200 1030 0 0 {name=l52 sig_type=std_logic lab=outn}
 T {matches CCP} 1140 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1000 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 970 0 0 {name=l53 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1600 1030 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {tail wire} 1540 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l55 sig_type=std_logic lab=stage1p}
-C {lab_pin.sym} 0 1330 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {first-stage wire} -60 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1300 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 400 1270 0 0 {name=l57 sig_type=std_logic lab=stage1n}
-C {lab_pin.sym} 400 1330 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {first-stage wire} 340 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1300 0 0 {name=CW4 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 800 1270 0 0 {name=l59 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 800 1330 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {output wire} 740 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1300 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1200 1270 0 0 {name=l61 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1200 1330 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {output wire} 1140 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MC1 l=0.5u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l101 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 1600 0 0 {name=l102 sig_type=std_logic lab=pbias}

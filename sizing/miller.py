@@ -23,7 +23,7 @@ NON_DOMINANT_DEG = math.degrees(math.atan(1 / 10) + math.atan(1 / 20))
 # Specification and plan
 PHASE_MARGIN_DEG = 60.0
 BETA_HF = 0.28
-FU_HZ = 166e6
+FU_HZ = 190e6
 CC = 0.65e-12
 MILLER_TARGET = 0.9e-12
 CL = 8.2e-12

@@ -23,9 +23,9 @@ build/netlist/%.spice: design/%.sch
 
 sequencer: build/netlist/seq.spice
 
-build/rtl/seq_gates.v: rtl/seq.sv rtl/synth.ys
+build/rtl/seq_gates.v: rtl/seq.sv rtl/synth.tcl
 	@mkdir -p build/rtl
-	TMPDIR=/tmp yosys -q -s rtl/synth.ys
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 
 build/netlist/seq.spice: build/rtl/seq_gates.v rtl/gates_to_spice.py
 	@mkdir -p build/netlist

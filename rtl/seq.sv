@@ -5,7 +5,7 @@
 // clocks after hold falls. The ready flop also stops the clock, so no logic switches afterwards.
 
 module seq #(
-  parameter int READY_DELAY = 19
+  parameter int READY_DELAY = 14
 ) (
   input  logic clk,
   input  logic pd,

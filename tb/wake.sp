@@ -17,7 +17,7 @@ xdut vdd_macro vss inp inn outp outn ibias_pin clk pd ready alma_tia
 
 * clock and power-down drivers, kit buffers on their own supply
 vdrv vdd_drv 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
+vclock clock_source 0 pulse(0 {vdd} 24.5n 100p 100p 12.4n 25n)
 vpower pd_source 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
 xclockdrv clk clock_source vdd_drv vss sg13g2_buf_1
 xpowerdrv pd pd_source vdd_drv vss sg13g2_buf_1

@@ -168,3 +168,105 @@ def test_bench_times_sum_each_run(tmp_path):
     (tmp_path / "spec" / "ac" / "tt" / "run.log").write_text("no time here\n")
     with pytest.raises(SystemExit, match="prints no analysis time"):
         bench_times.run_times(tmp_path)
+
+
+# Driver: open-circuit gain -A with output impedance Zo, into a load ZL. The return
+# ratio of that break is A ZL/(ZL + Zo), while one series voltage source reads A + Zo/ZL.
+def driver_and_load(gain, zo, zl):
+    voltage = gain + zo / zl
+    current = (1 + gain) * zl / zo
+    return voltage, current, gain * zl / (zl + zo)
+
+
+def test_double_injection_real_hand_case():
+    voltage, current, exact = driver_and_load(10.0, 50.0, 100.0)
+    assert voltage == pytest.approx(10.5)
+    assert exact == pytest.approx(20 / 3)
+    assert measure.double_injection(voltage, current) == pytest.approx(20 / 3, rel=1e-12)
+
+
+def test_double_injection_corrects_the_voltage_margin():
+    freq = np.logspace(3, 9, 1201)
+    gain = 1000 / (1 + 1j * freq / 1e5)
+    zl = 1 / (2j * math.pi * freq * 10e-12)
+    voltage, current, exact = driver_and_load(gain, 300.0, zl)
+    combined = measure.double_injection(voltage, current)
+    np.testing.assert_allclose(combined, exact, rtol=1e-9)
+    _, true_margin = measure.phase_margin(freq, exact)
+    _, voltage_margin = measure.phase_margin(freq, voltage)
+    # crossover near 64 MHz, past the load pole at 53 MHz, which the voltage ratio does not see
+    assert true_margin == pytest.approx(39.6, abs=1.0)
+    assert voltage_margin > true_margin + 40
+
+
+def test_double_injection_swapped_ratios_are_wrong():
+    voltage, current, exact = driver_and_load(10.0, 50.0, 100.0)
+    assert measure.double_injection(-voltage, current) != pytest.approx(exact, rel=0.05)
+    assert measure.double_injection(1 / voltage, current) != pytest.approx(exact, rel=0.05)
+
+
+def second_order_step(zeta, start=100e-9, stop=1e-6, step=0.01):
+    time = np.linspace(0, stop, 20001)
+    wn = 2 * math.pi * 20e6
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    t = np.maximum(time - start, 0)
+    shape = 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    return time, 0.4 + step * shape
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_overshoot_of_second_order(zeta, sign):
+    time, value = second_order_step(zeta, step=sign * 0.01)
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert measure.step_overshoot(time, value, 100e-9, 1e-6) == pytest.approx(expected, abs=0.3)
+
+
+def test_step_overshoot_needs_a_step():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasureError, match="no height"):
+        measure.step_overshoot(time, np.full_like(time, 0.4), 100e-9, 1e-6)
+    with pytest.raises(measure.MeasureError, match="no step"):
+        measure.step_overshoot(time, np.full_like(time, 0.4), 2e-6, 3e-6)
+
+
+def recover_file(path, tau, latched=False):
+    time = np.linspace(0, 1.6e-6, 16001)
+    out = np.full_like(time, 0.2)
+    out[(time > 300e-9) & (time <= 400e-9)] = 0.0
+    after = time > 400e-9
+    out[after] = 0.0 if latched else 0.2 - 0.2 * np.exp(-(time[after] - 400e-9) / tau)
+    cm = np.full_like(time, 0.4)
+    np.savetxt(path, np.column_stack([time, out, time, cm]))
+
+
+def test_recovery_time_of_exponential(tmp_path):
+    import post_recover
+
+    recover_file(tmp_path / "run.txt", 50e-9)
+    before, settle, _, _ = post_recover.recovery(tmp_path / "run.txt")
+    assert before == pytest.approx(0.2)
+    # 1% of an exponential: 50 ns times ln 100
+    assert settle == pytest.approx(230.3e-9, rel=2e-3)
+
+
+def test_recovery_of_a_latched_core_fills_the_window(tmp_path, capsys, monkeypatch):
+    import post_recover
+
+    recover_file(tmp_path / "recover_high.txt", 50e-9, latched=True)
+    recover_file(tmp_path / "recover_low.txt", 20e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post_recover.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["high_recover_ns"]) == pytest.approx(1200, abs=1)
+    assert float(printed["low_recover_ns"]) == pytest.approx(92.1, rel=5e-3)
+    assert float(printed["recover_ns"]) == pytest.approx(1200, abs=1)
+
+
+def test_recovery_needs_both_runs(tmp_path, monkeypatch):
+    import post_recover
+
+    recover_file(tmp_path / "recover_high.txt", 50e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="can't be read"):
+        post_recover.main()

@@ -5,10 +5,11 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := ota cmfb bias_bank vcm_ref fb_net wake_sw
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := ac loop noise im3 offset wake
+BENCHES := ac loop noise im3 offset recover wake
+CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_bcs,ss_hot_bcs,ff_cold_wcs
 PYTHON ?= python3
 
-.PHONY: all netlists sequencer typical test pytest signoff plots clean
+.PHONY: all netlists sequencer typical test pytest signoff plots crossings clean
 
 all: netlists sequencer typical
 
@@ -50,6 +51,14 @@ signoff:
 		$(PYTHON) tb/bench_times.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# block benches at the crossings of the specification's ranges, outside CI; misses are
+# recorded in the table too, then fail the target
+crossings: netlists sequencer
+	@status=0; signoff sim tb/crossings.toml ac loop noise im3 recover --corner $(CROSSINGS) -j 4 \
+		--out build/crossings || status=1; \
+	$(PYTHON) tb/crossings_table.py build/crossings/spec/values.csv > doc/crossings.rst || exit 1; \
+	cat doc/crossings.rst; exit $$status
 
 # datasheet curves from the typical runs of `make typical` (needs matplotlib)
 plots:

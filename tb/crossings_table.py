@@ -1,0 +1,95 @@
+"""Writes doc/crossings.rst from the values.csv of a `make crossings` run."""
+
+import csv
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("signoff/alma_tia.limits.toml", "signoff/alma_tia.toml")
+CROSSINGS = {
+    "ff_hot_low": "ff, 1.08 V, 85 C, bcs",
+    "ss_cold_high": "ss, 1.32 V, -40 C, wcs",
+    "ff_cold_bcs": "ff, 1.32 V, -40 C, bcs",
+    "ss_hot_bcs": "ss, 1.08 V, 85 C, bcs",
+    "ff_cold_wcs": "ff, 1.32 V, -40 C, wcs",
+}
+
+
+def limits():
+    rows = {}
+    for name in CONFIGS:
+        with open(ROOT / name, "rb") as stream:
+            for row in tomllib.load(stream).get("spec", []):
+                rows[row["name"]] = row
+    return rows
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            if record["where"] not in CROSSINGS:
+                raise SystemExit(f"crossings_table: {path}: {record['where']} is not a crossing")
+            values.setdefault(record["row"], {})[record["where"]] = (float(record["value"]), record["netlist"])
+    if not values:
+        raise SystemExit(f"crossings_table: {path} holds no figures")
+    return values
+
+
+def bound(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts)
+
+
+def held(row, value):
+    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+def table(values, rows, commit):
+    netlists = sorted({netlist for figures in values.values() for _, netlist in figures.values()})
+    lines = [
+        "Crossing runs",
+        "=============",
+        "",
+        "The block benches ac, loop, noise, im3 and recover were run once at the crossings",
+        "of the specification's ranges with `make crossings` on commit " + commit + ",",
+        f"on the {' and '.join(netlists)} netlists. This file is written by",
+        "``tb/crossings_table.py`` from that run; a figure outside its limit is marked",
+        "missed. The four sign-off corners are not repeated here.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - row",
+        "     - limit",
+    ]
+    lines += [f"     - {name} ({label})" for name, label in CROSSINGS.items()]
+    for name, figures in values.items():
+        row = rows[name]
+        lines.append(f"   * - {name}")
+        lines.append(f"     - {bound(row)} {row.get('unit', '')}".rstrip())
+        for corner in CROSSINGS:
+            if corner not in figures:
+                lines.append("     - not run")
+                continue
+            value, _ = figures[corner]
+            lines.append(f"     - {value:.4g}" + ("" if held(row, value) else " (missed)"))
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: crossings_table.py VALUES_CSV")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    sys.stdout.write(table(read_values(sys.argv[1]), limits(), commit))
+
+
+if __name__ == "__main__":
+    main()

@@ -118,3 +118,64 @@ subcircuit can't express without an element. Synthesis inserts a buffer, and
 the SPICE writer refuses a port-to-port assign. Yosys also needed the kit
 Liberty read with ``-lib`` before the RTL, so that ``check -assert`` knew the
 cells' pin directions.
+
+Common-mode margin read high from one voltage source
+----------------------------------------------------
+The loop bench opened the common-mode loop at the OTA outputs with one series
+voltage source and read 54.3 deg at tt. Above a few MHz the OTA's output
+impedance falls towards 1/gm6, and its load (2 pF, Cf in series with the
+mixer's 20 pF, the CMFB dividers) is only a few hundred ohms, so the voltage
+ratio there is not the return ratio. The bench now injects a voltage and then
+a current at the same break and combines them (Tian's method). The same
+circuit read 49.9 deg at tt, 46.9 deg at ff_hot and 43.8 deg at ss, 1.08 V,
+85 C with bcs passives, and a 10 mV step on vcm overshot by 32 to 40%. Both
+loops are measured this way now, and a pytest case checks the combination on
+a driver and load whose return ratio is known by hand.
+
+Common-mode loop short of 50 deg
+--------------------------------
+The CMFB divider's speed-up capacitor (0.11 pF across the upper 50 kOhm) only
+just matched the pair's gate capacitance, so the sensing path had no lead
+left, and the phase fell steadily from 2 MHz to the 29 MHz crossover. Each
+attempt below is the double-injection margin at ss, 1.08 V, 85 C, bcs (the
+worst case) and at tt:
+
+- M11 at half width, less CM gain through the ref mirror: 49.4 and 56.6 deg,
+  but the output CM rose to 0.53 V at tt.
+- M9, M10 and M11 at half length: 40.5 and 47.2 deg, worse.
+- Degeneration doubled to 30 kOhm: 52.8 and 57.9 deg, output CM 10 mV higher.
+- Speed-up capacitor 0.34 pF and degeneration 22.5 kOhm (as built): 54.5 and
+  59.0 deg, output CM 4 mV higher, step overshoot 11 and 7%.
+
+Latched while active
+--------------------
+A common-mode pulse that takes INP, INN, OUTP and OUTN to VDD latched the
+active amplifier: the pair is cut off, the CMFB pairs then steer all their
+current to the reference side so cmc falls to VSS, the fixed part of M3/M4
+pulls the first stage down, M6 turns off and M7 holds the outputs at VDD.
+The recover bench showed it at tt, ss_cold and ss_hot (the output common mode
+ended at VDD, 1200 ns, the length of the window). Two PMOS clamps, MC1 and
+MC2, now run from the tail to stage1p and stage1n with their gates on pbias.
+While M5 is in saturation their source-gate voltage is at least Vdsat5 below
+that of the pbias diode, so they carry 1 nA (tt) to 45 nA (ss_cold). When the
+inputs rise towards VDD, the tail follows, M5 leaves saturation and the tail
+current flows through the clamps into both first-stage outputs, so M6 pulls
+the outputs down and the pair turns on again. The same pulse now recovers in
+123 ns at tt, and in at most 194 ns at the four corners and the crossings.
+
+Noise at ss_hot with 8% margin
+------------------------------
+The noise estimate at ss_hot was 12.9 pA/rtHz against 14. The .noise
+contributions put 69% of the output noise power in the input pair and 30% in
+the first-stage loads, so the pair needed more gm1. The sizing target for the
+unity-gain frequency went from 166 to 190 MHz, which widens the pair from
+144.6 to 270 um at the same 45 uA. The estimate is now 11.3 pA/rtHz at ss_hot
+and 9.6 at tt, and Zin fell by about 13%.
+
+READY judged at one clock phase
+-------------------------------
+The wake bench released PD 5 ns before a clock edge, which the synchroniser
+caught, so READY read 905 ns. A release just after an edge waits for the next
+one, 25 ns later. The bench now releases PD 0.5 ns after a clock edge, and
+READY comes 14 clocks after the hold ends instead of 19: 800 ns at tt, with
+290 ns after the output has settled.

@@ -1,0 +1,35 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+import crossings_table  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def test_missed_figures_are_marked(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(HEADER + "im3,ff_hot_low,-59.5,dBc,schematic\nim3,ss_hot_bcs,-61,dBc,schematic\n"
+                      "cm_phase_margin_held,ss_hot_bcs,49.9,deg,schematic\n")
+    text = crossings_table.table(crossings_table.read_values(values), crossings_table.limits(), "abc1234")
+    assert "- -59.5 (missed)" in text
+    assert "- -61\n" in text
+    assert "- 49.9 (missed)" in text
+    assert "at most -60 dBc" in text
+    assert text.count("not run") == 3 + 4
+
+
+def test_a_sign_off_corner_is_refused(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(HEADER + "im3,tt,-90,dBc,schematic\n")
+    with pytest.raises(SystemExit, match="not a crossing"):
+        crossings_table.read_values(values)
+
+
+def test_an_empty_run_is_refused(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(HEADER)
+    with pytest.raises(SystemExit, match="no figures"):
+        crossings_table.read_values(values)

@@ -3,15 +3,16 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := ota cmfb bias_bank vcm_ref fb_net wake_sw
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := ac loop noise im3 offset recover wake
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_bcs,ss_hot_bcs,ff_cold_wcs
 PYTHON ?= python3
 
-.PHONY: all netlists sequencer typical test pytest signoff plots crossings clean
+.PHONY: all netlists layout layout-rules sequencer typical test pytest signoff plots crossings clean
 
-all: netlists sequencer typical
+all: netlists layout sequencer typical
 
 netlists: $(NETLISTS)
 
@@ -21,6 +22,19 @@ build/netlist/%.spice: design/%.sch
 	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-n -s -q -x -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# the drawn core, and its two leaves
+layout: build/layout/ota_cmfb.gds
+
+build/layout/ota_cmfb.gds: layout/ota_cmfb.tcl layout/finish_gds.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_cmfb.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(PYTHON) layout/finish_gds.py $@
+
+# the project's own LU.b and wide-line spacing checks on the drawn core
+layout-rules: layout
+	$(PYTHON) layout/rule_checks.py build/layout/ota_cmfb.gds --cell ota_cmfb
 
 sequencer: build/netlist/seq.spice
 
@@ -33,12 +47,12 @@ build/netlist/seq.spice: build/rtl/seq_gates.v rtl/gates_to_spice.py
 	$(PYTHON) rtl/gates_to_spice.py build/rtl/seq_gates.v build/netlist/seq.spice
 
 # one run of every bench at the typical corner, then the table
-typical: netlists sequencer
+typical: netlists layout sequencer
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/alma_tia.toml $$bench --corner tt || exit 1; \
 	done
 
-test: netlists sequencer pytest signoff
+test: netlists layout sequencer pytest layout-rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -54,7 +68,7 @@ signoff:
 
 # block benches at the crossings of the specification's ranges, outside CI; misses are
 # recorded in the table too, then fail the target
-crossings: netlists sequencer
+crossings: netlists layout sequencer
 	@status=0; signoff sim tb/crossings.toml ac loop noise im3 recover --corner $(CROSSINGS) -j 4 \
 		--out build/crossings || status=1; \
 	$(PYTHON) tb/crossings_table.py build/crossings/spec/values.csv > doc/crossings.rst || exit 1; \

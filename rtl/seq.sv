@@ -1,7 +1,7 @@
 // Wake-up sequencer of the ALMA-TIA macro.
 // PD resets every flop asynchronously and stops the clock, so in power-down pd_a, preset and
 // hold are high and ready is low. After PD falls, two flops synchronise the release, then one
-// counter holds hold high for 16 clocks (preset for the first 8) and raises ready READY_DELAY
+// counter holds hold high for 16 clocks (preset for the first 6) and raises ready READY_DELAY
 // clocks after hold falls. The ready flop also stops the clock, so no logic switches afterwards.
 
 module seq #(
@@ -15,7 +15,7 @@ module seq #(
   output logic ready
 );
 
-  localparam int PRESET_CLOCKS = 8;
+  localparam int PRESET_CLOCKS = 6;
   localparam int HOLD_CLOCKS = 16;
   localparam int LAST_COUNT = HOLD_CLOCKS + READY_DELAY - 1;
   localparam int COUNT_WIDTH = $clog2(LAST_COUNT + 1);

@@ -9,10 +9,9 @@ vss vss 0 0
 
 xdut vdd vss inp inn outp outn vcm pbias nbias cmc ota_cmfb
 
-* bias as in tia_core, from a kit PMOS mirror on VDD
-xbias vdd vss ibias pd_a pbias nbias bias_bank
-xvcm vdd vss pd_a vcm vcm_ref
-xpd pd_a vdd vdd vss sg13g2_inv_1
+* bias as in tia_core, enabled, from a kit PMOS mirror on VDD
+xbias vdd vss ibias vss pbias nbias bias_bank
+xvcm vdd vss vss vcm vcm_ref
 ibref gref vss 10u
 xgref gref gref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 xgout ibias gref vdd vdd sg13_lv_pmos w=10u l=1u ng=1

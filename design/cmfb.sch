@@ -115,8 +115,8 @@ N 400 -490 400 -320 {lab=sa1}
 C {lab_pin.sym} 400 -450 0 0 {name=l12 sig_type=std_logic lab=sa1}
 N 400 -490 560 -490 {lab=sa1}
 N 560 -490 560 -470 {lab=sa1}
-C {sg13g2_pr/rppd.sym} 560 -440 0 1 {name=R1 w=0.5e-6 l=43.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 22.5k, range
+C {sg13g2_pr/rppd.sym} 560 -440 0 1 {name=R1 w=0.5e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 30k, range
 and CM loop margin} 575 -382 0 0 0.2 0.2 {}
 N 560 -410 560 -390 {lab=sa2}
 N 560 -390 720 -390 {lab=sa2}
@@ -131,8 +131,8 @@ N 1240 -490 1240 -320 {lab=sb1}
 C {lab_pin.sym} 1240 -450 0 1 {name=l15 sig_type=std_logic lab=sb1}
 N 1240 -490 1080 -490 {lab=sb1}
 N 1080 -490 1080 -470 {lab=sb1}
-C {sg13g2_pr/rppd.sym} 1080 -440 0 0 {name=R2 w=0.5e-6 l=43.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration 22.5k} 1065 -382 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 -440 0 0 {name=R2 w=0.5e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration 30k} 1065 -382 0 1 0.2 0.2 {}
 N 1080 -410 1080 -390 {lab=sb2}
 N 1080 -390 920 -390 {lab=sb2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -280 0 0 {name=M5 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -144,8 +144,11 @@ worst case) and at tt:
   but the output CM rose to 0.53 V at tt.
 - M9, M10 and M11 at half length: 40.5 and 47.2 deg, worse.
 - Degeneration doubled to 30 kOhm: 52.8 and 57.9 deg, output CM 10 mV higher.
-- Speed-up capacitor 0.34 pF and degeneration 22.5 kOhm (as built): 54.5 and
-  59.0 deg, output CM 4 mV higher, step overshoot 11 and 7%.
+- Speed-up capacitor 0.34 pF and degeneration 22.5 kOhm: 54.5 and 59.0 deg,
+  output CM 4 mV higher, step overshoot 11 and 7%. On the extracted core this
+  fell to 49.2 and 53.4 deg.
+- Speed-up capacitor 0.34 pF and degeneration 30 kOhm (as built): 53.6 and
+  57.5 deg on the extracted core, output CM 8 mV above the first cut at tt.
 
 Latched while active
 --------------------

@@ -370,21 +370,24 @@ mirror {
     via 4 5 [mx 14.45] 96.1 [mx 13.95] 96.9
 
     # sources and wells: sa1 (sb1) to one end of R1 (R2), sa2 (sb2) to the other
-    foreach {dx yr} {15.6 76.72 8.8 32.8} {
+    foreach {dx yr} {15.6 78.94 8.8 20.66} {
         trunk [mx $dx+0.3] $yr [mx $dx-0.3] 105.7
         foreach {y1 y2} {102.4 105.6 84.4 87.6 81.05 81.75} {
             via 3 4 [mx $dx+0.25] $y1 [mx $dx-0.25] $y2
         }
         via 1 3 [mx $dx+0.25] 81.05 [mx $dx-0.25] 81.75
     }
-    place [device rppd w 0.5 l 43.35 guard 0 bar 0] [mx 12.4] 55
-    foreach {ym x1 x2} {76.92 15.9 12.2 33.08 12.6 8.5} {
-        rect metal2 [mx 12.58] $ym-0.25 [mx 12.22] $ym+0.25
-        via 2 3 [mx 12.5] $ym-0.1 [mx 12.3] $ym+0.1
+
+    # R1 (R2) is too long to fit between the NMOS ring and the pairs, so it
+    # sits in the free column beside the bars, where it clears the ring.
+    place [device rppd w 0.5 l 57.8 guard 0 bar 0] [mx 7.75] 50
+    foreach {ym x1 x2} {79.14 15.9 7.55 20.86 9.1 7.55} {
+        rect metal2 [mx 7.93] $ym-0.25 [mx 7.57] $ym+0.25
+        via 2 3 [mx 7.85] $ym-0.1 [mx 7.65] $ym+0.1
         strap [mx $x1] $ym-0.2 [mx $x2] $ym+0.2
     }
-    via 3 4 [mx 15.85] 76.77 [mx 15.35] 77.07
-    via 3 4 [mx 9.05] 32.85 [mx 8.55] 33.3
+    via 3 4 [mx 15.85] 78.99 [mx 15.35] 79.29
+    via 3 4 [mx 9.05] 20.71 [mx 8.55] 21.01
 
     # drains: cmc and ref
     trunk [mx 17.1] 24.15 [mx 16.5] 91.7

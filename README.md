@@ -109,27 +109,31 @@ the macro then never wakes (READY may even read high). A PD pulse recovers it.
 ## Building and testing
 
 The project needs the tools of this machine's image: ngspice 45 with the IHP
-OSDI models, xschem, Yosys with read_slang, Python 3 with numpy, scipy and
-pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
-command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that every failing item is on the open list
-`signoff/pending`.
+OSDI models, xschem, Magic, Yosys with read_slang, Python 3 with numpy, scipy,
+pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command. Only a `signoff run` whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
+on the open list `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, synthesises the sequencer to kit cells and writes its SPICE, then runs every bench once at the typical corner |
+| `make` | netlists the xschem leaves, draws the core, synthesises the sequencer to kit cells and writes its SPICE, then runs every bench once at the typical corner |
+| `make layout` | runs `layout/ota_cmfb.tcl` in Magic and writes the core's GDS to `build/layout/` |
+| `make layout-rules` | the project's own LU.b and wide-line spacing checks on the drawn core |
+| `make crossings` | the block benches at five crossings of the specification's ranges, outside CI; writes `doc/crossings.rst` |
 | `make plots` | redraws the datasheet curves in `doc/` from the typical runs of `make` (needs matplotlib 3.11) |
-| `make test` | the same build, then pytest, then `signoff run` on every configuration in `signoff/` with the ngspice CPU time of every bench run, then prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | the same build, then pytest, the own layout checks, then `signoff run` on every configuration in `signoff/` with the ngspice CPU time of every bench run, then prints `signoff/pending` (this is what `.ci/run` calls) |
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| `design/` | xschem leaves; `design/draw/` types out the leaves from their device lists |
-| `netlist/` | hand-written SPICE levels `tia_core.spice` and `alma_tia.spice` |
+| `design/` | xschem leaves, drawn by hand |
+| `netlist/` | hand-written SPICE levels `ota_cmfb.spice`, `tia_core.spice` and `alma_tia.spice` |
+| `layout/` | the Magic script of the core, its GDS finishing step and the own rule checks |
 | `rtl/` | the sequencer, its Yosys script and the gate-level to SPICE writer |
 | `sizing/` | the EKV device fit, its generated table and the Miller sizing procedure |
-| `tb/` | ngspice benches, their shared parts and the measurement scripts |
-| `signoff/` | the sign-off configuration, the copied limits and the open list |
+| `tb/` | ngspice benches, their shared parts, the measurement scripts and the crossing corners |
+| `signoff/` | the sign-off configurations (`alma_tia.toml` for the macro, `ota_cmfb.toml` for the drawn core), the copied limits and the open list |
 | `tests/` | pytest, its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes and the datasheet |
+| `doc/` | the datasheet, the design review table, the design failure notes, the crossing runs and the plots |

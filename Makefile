@@ -10,7 +10,7 @@ BENCHES := ac loop noise im3 offset recover wake
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_bcs,ss_hot_bcs,ff_cold_wcs
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-rules sequencer typical test pytest signoff plots crossings clean
+.PHONY: all netlists layout layout-rules layout-png sequencer typical test pytest signoff plots crossings clean
 
 all: netlists layout sequencer typical
 
@@ -35,6 +35,10 @@ build/layout/ota_cmfb.gds: layout/ota_cmfb.tcl layout/finish_gds.py
 # the project's own LU.b and wide-line spacing checks on the drawn core
 layout-rules: layout
 	$(PYTHON) layout/rule_checks.py build/layout/ota_cmfb.gds --cell ota_cmfb
+
+# the layout picture of the datasheet
+layout-png: layout
+	$(PYTHON) doc/layout_png.py build/layout/ota_cmfb.gds doc/layout.png
 
 sequencer: build/netlist/seq.spice
 

@@ -2,10 +2,11 @@ Crossing runs
 =============
 
 The block benches ac, loop, noise, im3 and recover were run once at the crossings
-of the specification's ranges with `make crossings` on commit cb9562c,
-on the schematic netlists. This file is written by
-``tb/crossings_table.py`` from that run; a figure outside its limit is marked
-missed. The four sign-off corners are not repeated here.
+of the specification's ranges with `make crossings` on commit 39be01c,
+with cmfb and ota extracted from the drawn core and the other leaves as schematics (signoff tags the run schematic).
+This file is written by ``tb/crossings_table.py`` from that run; a figure
+outside its limit is marked missed. The four sign-off corners are not
+repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -20,63 +21,63 @@ missed. The four sign-off corners are not repeated here.
    * - transimpedance
      - at least 4.25 and at most 5.75 kOhm
      - 4.528
-     - 5.449
-     - 4.509
+     - 5.448
+     - 4.508
      - 4.564
-     - 5.446
+     - 5.445
    * - im3
      - at most -60 dBc
-     - -77.04
-     - -94.1
-     - -95.09
-     - -84.25
+     - -76.89
      - -93.51
+     - -94.78
+     - -84.36
+     - -93.17
    * - input_impedance
      - at most 250 Ohm
-     - 132
-     - 108.3
-     - 81.78
-     - 141.1
-     - 101
+     - 142.7
+     - 116.3
+     - 88.09
+     - 153.7
+     - 107.8
    * - noise
      - at most 14 pA/rtHz
      - 11.12
-     - 7.741
+     - 7.74
      - 7.654
      - 11.74
      - 7.388
    * - dm_phase_margin
      - at least 45 deg
-     - 81.92
-     - 78.67
-     - 76.63
-     - 82.26
-     - 77.9
+     - 82.79
+     - 79.47
+     - 77.43
+     - 83.21
+     - 78.65
    * - cm_phase_margin
      - at least 45 deg
-     - 57.65
-     - 60.8
-     - 59.15
-     - 54.52
-     - 62.94
+     - 56.52
+     - 58.87
+     - 57.48
+     - 53.57
+     - 60.79
    * - cm_phase_margin_held
      - at least 50 deg
-     - 57.65
-     - 60.8
-     - 59.15
-     - 54.52
-     - 62.94
+     - 56.52
+     - 58.87
+     - 57.48
+     - 53.57
+     - 60.79
    * - cm_sensing_at_swing
      - at least 0.8
-     - 0.7663 (missed)
-     - 0.9918
-     - 0.9852
-     - 0.9082
-     - 0.9899
+     - 0.7761 (missed)
+     - 0.9967
+     - 0.9897
+     - 0.9261
+     - 0.9935
    * - latch_recovery
      - at most 1000 ns
-     - 92.4
-     - 146.3
-     - 85.12
-     - 106.8
-     - 127.6
+     - 94.04
+     - 149.6
+     - 85.62
+     - 107.1
+     - 128.4

@@ -17,6 +17,11 @@ CROSSINGS = {
 }
 
 
+def drawn_cells():
+    with open(ROOT / "signoff/alma_tia.toml", "rb") as stream:
+        return sorted(cell["name"] for cell in tomllib.load(stream).get("cell", []) if cell.get("layout"))
+
+
 def limits():
     rows = {}
     for name in CONFIGS:
@@ -51,17 +56,22 @@ def held(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
 
-def table(values, rows, commit):
+def table(values, rows, commit, drawn):
     netlists = sorted({netlist for figures in values.values() for _, netlist in figures.values()})
+    if drawn:
+        source = f"with {' and '.join(drawn)} extracted from the drawn core and the other leaves as schematics"
+    else:
+        source = "on the schematics"
     lines = [
         "Crossing runs",
         "=============",
         "",
         "The block benches ac, loop, noise, im3 and recover were run once at the crossings",
         "of the specification's ranges with `make crossings` on commit " + commit + ",",
-        f"on the {' and '.join(netlists)} netlists. This file is written by",
-        "``tb/crossings_table.py`` from that run; a figure outside its limit is marked",
-        "missed. The four sign-off corners are not repeated here.",
+        f"{source} (signoff tags the run {', '.join(netlists)}).",
+        "This file is written by ``tb/crossings_table.py`` from that run; a figure",
+        "outside its limit is marked missed. The four sign-off corners are not",
+        "repeated here.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -88,7 +98,7 @@ def main():
         raise SystemExit("usage: crossings_table.py VALUES_CSV")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
-    sys.stdout.write(table(read_values(sys.argv[1]), limits(), commit))
+    sys.stdout.write(table(read_values(sys.argv[1]), limits(), commit, drawn_cells()))
 
 
 if __name__ == "__main__":

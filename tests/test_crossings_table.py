@@ -13,12 +13,13 @@ def test_missed_figures_are_marked(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(HEADER + "im3,ff_hot_low,-59.5,dBc,schematic\nim3,ss_hot_bcs,-61,dBc,schematic\n"
                       "cm_phase_margin_held,ss_hot_bcs,49.9,deg,schematic\n")
-    text = crossings_table.table(crossings_table.read_values(values), crossings_table.limits(), "abc1234")
+    text = crossings_table.table(crossings_table.read_values(values), crossings_table.limits(), "abc1234", ["ota"])
     assert "- -59.5 (missed)" in text
     assert "- -61\n" in text
     assert "- 49.9 (missed)" in text
     assert "at most -60 dBc" in text
     assert text.count("not run") == 3 + 4
+    assert "ota extracted" in text
 
 
 def test_a_sign_off_corner_is_refused(tmp_path):

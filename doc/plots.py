@@ -25,7 +25,7 @@ def transimpedance_plot():
     axis.axvline(5e6, color="grey", linewidth=0.5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("Ohm, differential")
-    axis.set_title("ALMA-TIA at tt, schematic")
+    axis.set_title("ALMA-TIA at tt, core extracted")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend()
     figure.tight_layout()

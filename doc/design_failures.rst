@@ -182,3 +182,12 @@ caught, so READY read 905 ns. A release just after an edge waits for the next
 one, 25 ns later. The bench now releases PD 0.5 ns after a clock edge, and
 READY comes 14 clocks after the hold ends instead of 19: 800 ns at tt, with
 290 ns after the output has settled.
+
+Wake bench stopped at ss_hot on the extracted core
+--------------------------------------------------
+The first CI run with the extracted core stopped the wake bench's second start
+at ss_hot with "timestep too small" at 37 ns, on a falling clock edge, while the
+bench switches (1 Ohm) held OUTP and OUTN at VDD against the preset pull-downs
+with 20 mA. Slower clock edges (200 ps) or 10 Ohm switches each got past it in
+a 120 ns run. The bench switches are now 10 Ohm, as in the recover bench; the
+outputs still start within about 0.15 V of VDD.

@@ -33,7 +33,7 @@ sforceop outp vdd force_control 0 forcing
 sforceon outn vdd force_control 0 forcing
 sforceip inp vdd force_control 0 forcing
 sforcein inn vdd force_control 0 forcing
-.model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e13
+.model forcing sw vt=0.5 vh=0.1 ron=10 roff=1e13
 .endif
 
 * Reference: the enabled core at its operating point with the same 40 uA,

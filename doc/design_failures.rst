@@ -189,5 +189,5 @@ The first CI run with the extracted core stopped the wake bench's second start
 at ss_hot with "timestep too small" at 37 ns, on a falling clock edge, while the
 bench switches (1 Ohm) held OUTP and OUTN at VDD against the preset pull-downs
 with 20 mA. Slower clock edges (200 ps) or 10 Ohm switches each got past it in
-a 120 ns run. The bench switches are now 10 Ohm, as in the recover bench; the
-outputs still start within about 0.15 V of VDD.
+a 120 ns run. The bench switches are now 10 Ohm, as in the recover bench. The
+outputs then start at 0.98 V at ss_hot (VDD 1.08 V) and the whole bench runs.

@@ -25,70 +25,59 @@ and a SystemVerilog wake-up sequencer synthesised to the kit's standard cells.
    +------------------------------------------------------------------+
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below comes from the schematic: the xschem leaves with estimated
-wire loads, and in the wake bench the sequencer as the kit's standard-cell
-transistors. Nothing is extracted yet. Each figure was made by
-`signoff sim signoff/alma_tia.toml BENCH --corner tt` on commit b1bcf5f, with
-BENCH as named in the table; the sign-off run in CI holds the same rows at
-every corner (tt, ss_cold, ss_hot, ff_hot).
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone
+of commit aa74cc9 (`signoff run` on both configurations). The OTA and the CMFB
+amplifier are simulated from their extracted layout (capacitance only); the
+bias bank, vcm_ref, the feedback network and the wake switches are schematics
+with estimated wire loads, and the sequencer runs as the kit's standard-cell
+transistors. signoff tags such mixed runs "schematic". Nothing comes from a
+model yet. Blank cells are corners that the row does not name.
 
-| row | limit | figure at tt | bench | status |
-|---|---|---|---|---|
-| transimpedance at 1 MHz | 4.25 to 5.75 kOhm | 4.996 kOhm | ac | met |
-| IM3, tones at 1.0 and 1.2 MHz, 200 mV each | at most -60 dBc | -89.8 dBc | im3 | met |
-| input impedance at 5 MHz | at most 250 Ohm | 142.8 Ohm | ac | met |
-| input-referred noise at 1 MHz (.noise estimate) | at most 14 pA/rtHz | 11.0 pA/rtHz | noise | met |
-| release to output within 1% (worse start) | at most 1000 ns | 493.6 ns | wake | met |
-| release to READY | at most 1000 ns | 905.5 ns | wake | met |
-| active supply current | at most 3.2 mA | 2.44 mA | wake | met |
-| power-down current (row judged at ff_hot) | at most 2 uA | 0.029 uA at tt | wake | met at tt; judged at ff_hot in CI |
-| dynamic range in 2 MHz (stretch, model) | at least 64 dB | none | model | not built |
-| output offset sigma, 30 samples (stretch) | at most 10 mV | 6.98 mV | offset | met |
-| differential loop phase margin | at least 45 deg | 85.9 deg | loop | met |
-| common-mode loop phase margin | at least 45 deg | 54.3 deg | loop | met |
-| release to every bias line within 1% | at most 400 ns | 300.7 ns | wake | met |
-| function at tt: transimpedance of a tone after wake-up | 4.25 to 5.75 kOhm | 4.994 kOhm | wake | met |
-| function at every corner | 4.25 to 5.75 kOhm | 4.994 kOhm at tt | wake | met at tt |
-| model IM3 against transistors | at most 3 dB | none | model | not built |
-| sequencer bench failures | 0 | none | sequencer | not built |
-| sequencer unknown outputs after reset | 0 | none | sequencer | not built |
-| sequencer setup slack, slow and fast | at least 0 ns | none | flow | not built |
-| sequencer hold slack, slow and fast | at least 0 ns | none | flow | not built |
-| sequencer routing violations | 0 | none | flow | not built |
-| READY after settling (the project's own row) | at least 0 ns | 411.9 ns | wake | met |
-| CM sensing at full swing over rest (the project's own row) | at least 0.8 | 0.962 | im3 | met |
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
+| transimpedance at 1 MHz | 4.25 to 5.75 | kOhm | 5.007 | 5.440 | 5.501 | 4.532 | ac |
+| IM3, tones at 1.0 and 1.2 MHz, 200 mV each | at most -60 | dBc | -90.44 | -91.06 | -83.27 | -85.09 | im3 |
+| input impedance at 5 MHz | at most 250 | Ohm | 133.6 | 134.1 | 187.0 | 130.9 | ac |
+| input-referred noise at 1 MHz (.noise estimate) | at most 14 | pA/rtHz | 9.59 |  | 11.35 |  | noise |
+| release to output within 1%, worse start | at most 1000 | ns | 499.3 | 503.0 | 524.1 | 501.2 | wake |
+| release to READY, worst PD phase | at most 1000 | ns | 800.0 | 800.3 | 800.3 | 799.9 | wake |
+| active supply current | at most 3.2 | mA | 2.437 |  |  |  | wake |
+| power-down current | at most 2 | uA |  |  |  | 0.922 | wake |
+| dynamic range in 2 MHz (stretch, model) | at least 64 | dB | not built |  |  |  | model |
+| output offset sigma, 30 samples (stretch) | at most 10 | mV | 5.82 |  |  |  | offset |
+| differential loop phase margin | at least 45 | deg | 81.63 | 81.40 | 85.78 | 81.76 | loop |
+| common-mode loop phase margin | at least 45 | deg | 57.45 | 57.49 | 57.65 | 56.95 | loop |
+| release to every bias line within 1% | at most 400 | ns | 301.3 | 273.6 | 317.5 | 338.9 | wake |
+| function at tt, transimpedance after wake-up | 4.25 to 5.75 | kOhm | 5.006 |  |  |  | wake |
+| function at every corner | 4.25 to 5.75 | kOhm | 5.006 | 5.438 | 5.499 | 4.530 | wake |
+| model IM3 against transistors | at most 3 | dB | not built |  |  |  | model |
+| sequencer bench failures, unknown outputs | 0 | | not built |  |  |  | sequencer |
+| sequencer setup and hold slack, routing violations | at least 0, 0 | ns | not built |  |  |  | flow |
 
-What is not built yet, and any row that misses at some corner, stands in
-`signoff/pending` with its reason.
+The project's own rows, from the same run:
 
-## Results at every corner
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
+| READY after settling, worst PD phase | at least 100 | ns | 300.7 | 297.3 | 276.1 | 298.7 | wake |
+| release to READY with 10% margin | at most 900 | ns | 800.0 | 800.3 | 800.3 | 799.9 | wake |
+| CM phase margin with 10% margin | at least 50 | deg | 57.45 | 57.49 | 57.65 | 56.95 | loop |
+| CM sensing at full swing over rest | at least 0.8 | | 0.982 | 1.007 | 0.939 | 0.883 | im3 |
+| recovery from inputs and outputs forced to a rail | at most 1000 | ns | 117.7 | 192.4 | 161.0 | 92.8 | recover |
+| output common mode of each of 30 mismatch samples | 0.33 to 0.68 | V | 0.393 to 0.447 |  |  |  | offset |
+| core unity-gain frequency with its loads (`ota_cmfb`, extracted alone) | at least 100 | MHz | 136.6 |  | 103.3 | 134.0 | ota_fu |
 
-The sign-off run of `.ci/run` on commit f21affd gave these figures, all from
-the schematic and all within their limits. Blank cells are corners that the
-row does not name; output_offset is the sigma of 30 mismatch samples at tt.
-The row cm_sensing_at_swing was added after that run; its figures are the
-cm_sense_ratio that the same run's im3 bench printed.
+The drawn core `ota_cmfb` is 110 by 129 um (14,201 um2: the OTA 8,961 and the
+CMFB 5,164), with no DRC error in the kit's KLayout deck, an LVS match and no
+violation of the project's own LU.b and wide-line spacing checks
+(`make layout-rules`). Its picture is in the datasheet (`doc/layout.png`).
 
-| row | unit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| transimpedance | kOhm | 4.996 | 5.426 | 5.485 | 4.516 |
-| im3 | dBc | -89.82 | -91.48 | -81.98 | -84.28 |
-| input_impedance | Ohm | 142.8 | 146.9 | 197.5 | 138.1 |
-| noise | pA/rtHz | 11 |  | 12.88 |  |
-| wake_settle | ns | 493.6 | 457.3 | 517.5 | 486.8 |
-| wake_ready | ns | 905.5 | 905.8 | 905.8 | 905.4 |
-| supply_active | mA | 2.44 |  |  |  |
-| supply_powerdown | uA |  |  |  | 0.9733 |
-| output_offset | mV | 6.982 |  |  |  |
-| dm_phase_margin | deg | 85.93 | 86.11 | 89.83 | 85.76 |
-| cm_phase_margin | deg | 54.3 | 56.2 | 54.95 | 51.61 |
-| bias_startup | ns | 300.7 | 308.8 | 315.9 | 322.4 |
-| function_typical | kOhm | 4.994 |  |  |  |
-| function | kOhm | 4.994 | 5.425 | 5.482 | 4.515 |
-| ready_after_settle | ns | 411.9 | 448.5 | 388.3 | 418.6 |
-| cm_sensing_at_swing |  | 0.9618 | 0.9708 | 0.9001 | 0.875 |
+The block benches were also run at five crossings of the specification's
+ranges, on the same circuit; `doc/crossings.rst` has the figures and the run.
+Every row held there except the project's own CM sensing row at ff, 1.08 V,
+85 C, which stands in `signoff/pending` with its figure. What is not built yet
+also stands there with its reason.
 
 ## Ports
 

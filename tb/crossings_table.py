@@ -8,13 +8,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/alma_tia.limits.toml", "signoff/alma_tia.toml")
-CROSSINGS = {
-    "ff_hot_low": "ff, 1.08 V, 85 C, bcs",
-    "ss_cold_high": "ss, 1.32 V, -40 C, wcs",
-    "ff_cold_bcs": "ff, 1.32 V, -40 C, bcs",
-    "ss_hot_bcs": "ss, 1.08 V, 85 C, bcs",
-    "ff_cold_wcs": "ff, 1.32 V, -40 C, wcs",
-}
+
+
+# the crossing corners that tb/crossings.toml adds, with a label each
+def crossing_corners():
+    with open(ROOT / "tb/crossings.toml", "rb") as stream:
+        corners = tomllib.load(stream).get("corner", [])
+    return {corner["name"]: f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, {corner['res']}"
+            for corner in corners}
+
+
+CROSSINGS = crossing_corners()
 
 
 def drawn_cells():

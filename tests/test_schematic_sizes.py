@@ -25,11 +25,10 @@ INSTANCES = {
 
 
 def value(text):
-    scale = {"u": 1.0, "e-6": 1.0}
     match = re.fullmatch(r"([0-9.]+)(u|e-6)", text)
     if not match:
         raise ValueError(f"size {text!r} is not in um")
-    return float(match.group(1)) * scale[match.group(2)]
+    return float(match.group(1))
 
 
 def netlist_devices(path):

@@ -10,7 +10,7 @@ BENCHES := ac loop noise im3 offset recover wake
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_bcs,ss_hot_bcs,ff_cold_wcs
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-rules layout-png sequencer typical test pytest signoff plots crossings clean
+.PHONY: all netlists layout layout-rules layout-png sequencer sequencer-bench typical test pytest signoff plots crossings clean
 
 all: netlists layout sequencer typical
 
@@ -49,6 +49,11 @@ build/rtl/seq_gates.v: rtl/seq.sv rtl/synth.tcl
 build/netlist/seq.spice: build/rtl/seq_gates.v rtl/gates_to_spice.py
 	@mkdir -p build/netlist
 	$(PYTHON) rtl/gates_to_spice.py build/rtl/seq_gates.v build/netlist/seq.spice
+
+# the sequencer's Icarus benches on the RTL and the gate netlist, with the kit's cells in place of
+# the ones that signoff supplies
+sequencer-bench: sequencer
+	$(PYTHON) tb/sequencer.py --netlist $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # one run of every bench at the typical corner, then the table
 typical: netlists layout sequencer

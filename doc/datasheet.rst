@@ -85,10 +85,13 @@ Ports
      - digital out
      - high once the output is valid
 
-PD must be high while VDD rises and until VDD is in range, and must never be
-tied low. PD is the sequencer's only reset: if VDD rises with PD low, the flop
-that stops the clock after READY can come up set while the hold is high, and
-the macro then never wakes, possibly with READY high. A PD pulse recovers it.
+For the full wake-up, PD must be high while VDD rises or be pulsed high once
+VDD is in range, and it must never be tied low. PD is the sequencer's only
+reset. If VDD rises with PD low, the flops come up in any state, and from the
+first CLK edge on the sequencer is at a point of its own sequence: READY is low
+while hold is high, preset is high only with hold, and READY rises within 48
+clocks and stops the clock. Such a start can skip part or all of the hold and
+the preset, so the output at that READY is not guaranteed.
 
 Performance
 -----------

@@ -119,6 +119,31 @@ the SPICE writer refuses a port-to-port assign. Yosys also needed the kit
 Liberty read with ``-lib`` before the RTL, so that ``check -assert`` knew the
 cells' pin directions.
 
+Sequencer hung at power-up with PD low
+--------------------------------------
+The sequencer has no power-on reset, and the ready flop alone stopped the gated
+clock. When VDD rose with PD low, a state with ready set and hold still high
+stopped the clock for good, with READY high and the outputs shorted. The reset
+test starts every state of the ten flops with PD low and found 61,436 failed
+checks in the RTL of commit 515420b (62,014 in its gate netlist). The clock now
+stops only when ready is set with hold and preset low, and the flops clear
+ready while hold is high and preset while hold is low. Our first cut of this
+left preset high for one clock where a state with preset set past its count let
+hold fall (147 failed checks), so preset now also falls with hold. Every state
+now joins the sequence at the first clock edge and reaches READY within 48
+clocks, in the RTL and in the gate netlist, and the sequence from PD is
+unchanged. The repair costs two cells (36 instead of 34).
+
+Icarus traps in the sequencer bench
+-----------------------------------
+Each of these gave a wrong result before it was found: a PD set high by a
+declaration's initial value is no edge, so the flops' asynchronous reset never
+acted and the outputs stayed unknown (the benches now raise PD from unknown at
+1 ps); ``$realtime`` inside a package function makes vvp print endless
+``vpip_scope_from_handle`` errors (the benches take the time in a macro); and a
+``force`` whose value is a function call draws a "sorry" from iverilog (the
+power-up states are constants computed at elaboration).
+
 Common-mode margin read high from one voltage source
 ----------------------------------------------------
 The loop bench opened the common-mode loop at the OTA outputs with one series

@@ -1,8 +1,10 @@
 // Wake-up sequencer of the ALMA-TIA macro.
-// PD resets every flop asynchronously and stops the clock, so in power-down pd_a, preset and
-// hold are high and ready is low. After PD falls, two flops synchronise the release, then one
-// counter holds hold high for 16 clocks (preset for the first 6) and raises ready READY_DELAY
-// clocks after hold falls. The ready flop also stops the clock, so no logic switches afterwards.
+// PD resets every flop asynchronously, so in power-down pd_a, preset and hold are high and ready
+// is low. After PD falls, two flops synchronise the release, then a counter holds hold high for
+// 16 clocks (preset for the first 6) and raises ready READY_DELAY clocks after hold falls. The
+// clock stops once ready is high with hold and preset low, so no logic switches afterwards. With
+// no power-on reset, the flops also clear ready while hold is high and preset while hold is low,
+// so any state that they come up in with PD low joins the sequence at the first clock edge.
 
 module seq #(
   parameter int READY_DELAY = 14
@@ -28,10 +30,10 @@ module seq #(
   assign pd_a = pd;
 
   // Clock gate
-  // Only this OR input sees the free-running clock. The ready flop changes just after a rising
-  // edge, while clk is still high, and PD only sets stop or releases it, so no runt high pulse
-  // can reach the flops.
-  assign stop = pd | ready;
+  // Only this OR input sees the free-running clock. Ready, hold and preset are flops of the
+  // gated clock, so stop changes just after a rising edge while clk is still high, and PD only
+  // sets stop or releases it. No runt high pulse can reach the flops.
+  assign stop = pd | (ready & ~hold & ~preset);
   assign gated_clk = clk | stop;
 
   // Release synchroniser
@@ -47,11 +49,16 @@ module seq #(
       preset <= 1'b1;
       hold <= 1'b1;
       ready <= 1'b0;
-    end else if (sync[1]) begin
-      count <= count + 1'b1;
-      if (count == COUNT_WIDTH'(PRESET_CLOCKS - 1)) preset <= 1'b0;
-      if (count == COUNT_WIDTH'(HOLD_CLOCKS - 1)) hold <= 1'b0;
-      if (count == COUNT_WIDTH'(LAST_COUNT)) ready <= 1'b1;
+    end else begin
+      if (sync[1]) count <= count + 1'b1;
+      if (sync[1] && count == COUNT_WIDTH'(HOLD_CLOCKS - 1)) hold <= 1'b0;
+
+      // Preset also falls with hold, for flops that came up with preset high past its count
+      if (!hold || sync[1] && (count == COUNT_WIDTH'(PRESET_CLOCKS - 1) ||
+                               count == COUNT_WIDTH'(HOLD_CLOCKS - 1))) preset <= 1'b0;
+
+      if (hold) ready <= 1'b0;
+      else if (sync[1] && count == COUNT_WIDTH'(LAST_COUNT)) ready <= 1'b1;
     end
   end
 

@@ -88,19 +88,25 @@ also stands there with its reason.
 | OUTP, OUTN | analog out | differential voltage, common mode VDD/3, 2 pF load each |
 | IBIAS | analog in | 10 uA sourced into the macro; the pin is parked at VDD in power-down |
 | CLK | digital in | 40 MHz, free-running, also during power-down |
-| PD | digital in | power-down, high is off, asynchronous; must be high while VDD rises and until VDD is in range, and must never be tied low |
+| PD | digital in | power-down, high is off, asynchronous; high while VDD rises, or pulsed high once VDD is in range, for the full wake-up; must never be tied low |
 | READY | digital out | high once the output is valid |
 
-PD is the sequencer's only reset. If VDD rises with PD low, the flop that
-stops the clock after READY can come up set while the hold is still high, and
-the macro then never wakes (READY may even read high). A PD pulse recovers it.
+PD is the sequencer's only reset. If VDD rises with PD low, the flops come up
+in any state and the sequencer takes it as a point of its own sequence. From
+the first CLK edge on, READY is low while hold is high, preset is high only
+with hold, and the clock runs until READY, which rises within 48 clocks
+(1.2 us) and stops the clock. READY can read high before that first edge, and
+stays high if the flops come up in the finished state. Such a start can skip
+part or all of the hold and the preset, so the output at that READY is not
+guaranteed. Only a release of PD gives the sequence and times of the
+datasheet.
 
 ## Building and testing
 
 The project needs the tools of this machine's image: ngspice 45 with the IHP
-OSDI models, xschem, Magic, Yosys with read_slang, Python 3 with numpy, scipy,
-pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the sign-off command. Only a `signoff run` whose last line is
+OSDI models, xschem, Magic, Yosys with read_slang, Icarus Verilog 13, Python 3
+with numpy, scipy, pytest and the klayout module, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
 on the open list `signoff/pending`.
 
@@ -109,9 +115,23 @@ on the open list `signoff/pending`.
 | `make` | netlists the xschem leaves, draws the core, synthesises the sequencer to kit cells and writes its SPICE, then runs every bench once at the typical corner |
 | `make layout` | runs `layout/ota_cmfb.tcl` in Magic and writes the core's GDS to `build/layout/` |
 | `make layout-rules` | the project's own LU.b and wide-line spacing checks on the drawn core |
+| `make sequencer-bench` | the sequencer's self-checking bench and reset test in Icarus, on the RTL and on the gate netlist (bench `sequencer` of `signoff/alma_tia.toml`) |
 | `make crossings` | the block benches at five crossings of the specification's ranges, outside CI; writes `doc/crossings.rst` |
 | `make plots` | redraws the datasheet curves in `doc/` from the typical runs of `make` (needs matplotlib 3.11) |
 | `make test` | the same build, then pytest, the own layout checks, then `signoff run` on every configuration in `signoff/` with the ngspice CPU time of every bench run, then prints `signoff/pending` (this is what `.ci/run` calls) |
+
+The sequencer bench (`tb/seq_tb.sv`, run by `tb/sequencer.py`) checks every
+output and the gated clock, clock by clock, against a model of the sequence in
+the bench. PD pulses from 0.2 ns to 1.5 us are released at 17 phases of the
+clock, from on the rising edge to 1 ps before the next, and PD is raised again
+at every clock of a wake-up. The reset test counts unknown output bits after
+PD is asserted from unknown flops, and starts all 1024 states of the ten flops
+and 1000 seeded draws with PD low, where it checks the power-up bounds above.
+Both run on the RTL and on the gate netlist. The `failures` figure also counts
+one failure for each of `build/rtl/seq_gates.v` and `build/netlist/seq.spice`
+that is not the synthesis of `rtl/seq.sv`, and one for each kit cell that the
+configuration lists but the netlist and the wake bench's drivers don't use, or
+the reverse.
 
 ## Layout of the repository
 

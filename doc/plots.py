@@ -1,9 +1,10 @@
-"""Datasheet curves from one typical-corner run of the ac and wake benches."""
+"""Datasheet curves from one typical-corner run of the ac, im3, noise and wake benches."""
 
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -48,6 +49,40 @@ def wake_plot():
     figure.savefig(OUT / "wake_tt.png")
 
 
+def im3_spectrum_plot():
+    time, value = measure.read_columns(RUNS / "alma_tia.sim.im3/spec/im3/tt/im3.txt", 2)
+    # 5 us holds whole periods of both tones, so a rectangular window leaks nothing
+    grid, samples = measure.uniform(time, value, 2e-6, 7e-6, 8192)
+    spectrum = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
+    freq = np.fft.rfftfreq(len(samples), grid[1] - grid[0])
+    shown = freq <= 4e6
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.plot(freq[shown] / 1e6, 20 * np.log10(np.maximum(spectrum[shown], 1e-12) / 0.2))
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dB relative to 200 mV")
+    axis.set_ylim(-140, 10)
+    axis.set_title("Two tones at 1.0 and 1.2 MHz, tt, core extracted")
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "im3_spectrum_tt.png")
+
+
+def noise_plot():
+    freq, current, _, voltage = measure.read_columns(RUNS / "alma_tia.sim.noise/spec/noise/tt/noise_curves.txt", 4)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.loglog(freq, current * 1e12, label="input-referred (pA/rtHz)")
+    axis.loglog(freq, voltage * 1e9, label="differential output (nV/rtHz)")
+    axis.axvline(1e6, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_title("Noise density from .noise, tt, core extracted")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "noise_tt.png")
+
+
 if __name__ == "__main__":
     transimpedance_plot()
     wake_plot()
+    im3_spectrum_plot()
+    noise_plot()

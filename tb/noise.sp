@@ -31,6 +31,11 @@ let out_nvrthz = mean(onoise_spectrum)*1e9
 echo "in_parthz = $&in_parthz"
 echo "out_nvrthz = $&out_nvrthz"
 
+* density curves for the datasheet
+noise v(outp,outn) iin dec 10 10k 100meg
+setplot previous
+wrdata noise_curves.txt inoise_spectrum onoise_spectrum
+
 * Rf alone against 4kT/R, because rppd noise must show in .noise
 noise v(rcheck) icheck lin 1 1meg 1meg
 let rf_noise_ratio = mean(inoise_spectrum)/sqrt(4*1.380649e-23*$kelvin_value/$rf_value)

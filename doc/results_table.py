@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Results tables of the datasheet and the README, from the values that `signoff run` leaves."""
+
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+# short names for the tables; a row without one stops the script
+LABELS = {
+    "transimpedance": "transimpedance at 1 MHz",
+    "im3": "IM3, tones at 1.0 and 1.2 MHz, 200 mV each",
+    "input_impedance": "input impedance at 5 MHz",
+    "noise": "input-referred noise at 1 MHz (.noise estimate)",
+    "wake_settle": "release to output within 1%, worse start",
+    "wake_ready": "release to READY, worst PD phase",
+    "supply_active": "active supply current",
+    "supply_powerdown": "power-down current, clock running",
+    "dynamic_range": "dynamic range in 2 MHz (stretch)",
+    "output_offset": "output offset sigma, 30 samples (stretch)",
+    "dm_phase_margin": "differential loop phase margin",
+    "cm_phase_margin": "common-mode loop phase margin",
+    "bias_startup": "release to every bias line within 1%",
+    "function_typical": "function at tt, transimpedance after wake-up",
+    "function": "function at every corner",
+    "model_im3": "model IM3 against transistors",
+    "sequencer_bench": "sequencer testbench failures",
+    "sequencer_reset": "sequencer unknown outputs after PD",
+    "sequencer_setup": "sequencer setup slack, slow and fast",
+    "sequencer_hold": "sequencer hold slack, slow and fast",
+    "sequencer_route": "sequencer routing, DRC and antenna violations",
+    "ready_after_settle": "READY after settling, worst PD phase",
+    "wake_ready_margin": "release to READY with 10% margin",
+    "cm_phase_margin_held": "CM phase margin with 10% margin",
+    "cm_sensing_at_swing": "CM sensing at full swing over rest",
+    "latch_recovery": "recovery from inputs and outputs forced to a rail",
+    "output_cm_mismatch": "output common mode of 30 mismatch samples",
+    "model_im3_level": "model IM3 at the specification's tones",
+    "unity_gain_frequency": "core unity-gain frequency with its loads",
+}
+
+# where each figure comes from, by bench
+SOURCES = {
+    "model": "model",
+    "sequencer": "RTL",
+    "flow": "routed",
+    "ota_fu": "extracted",
+}
+DEFAULT_SOURCE = "extracted core"
+
+
+class ResultsError(Exception):
+    pass
+
+
+def load_config(path):
+    """Rows of a configuration and of every file it includes."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    rows = []
+    include = config.get("include")
+    if include:
+        rows += load_config(include)
+    rows += config.get("spec", [])
+    return rows
+
+
+def load_values(path):
+    """Values by row and corner; a sampled row keeps every sample."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ResultsError(f"{path}: no row, where and value columns")
+        for line in reader:
+            match = re.match(r"([a-z_]+)", line["where"] or "")
+            if not match or match.group(1) not in CORNERS:
+                raise ResultsError(f"{path}: unknown corner in {line['where']!r}")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise ResultsError(f"{path}: value {line['value']!r} of {line['row']} is no number") from None
+            entry = values.setdefault(line["row"], {}).setdefault(match.group(1), [])
+            entry.append((line["where"], value))
+    return values
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    if "max" in row:
+        return f"at most {row['max']:g}"
+    raise ResultsError(f"row {row['name']} has no limit")
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def cell_text(samples):
+    if len(samples) == 1:
+        return number(samples[0][1])
+    numbers = [value for _, value in samples]
+    return f"{number(min(numbers))} to {number(max(numbers))}"
+
+
+def table(rows, values, missing):
+    lines = []
+    for row in rows:
+        name = row["name"]
+        if name not in LABELS:
+            raise ResultsError(f"row {name} has no label")
+        bench = row["figure"].split(".")[0]
+        wanted = row.get("corners", CORNERS)
+        cells = []
+        for corner in CORNERS:
+            samples = values.get(name, {}).get(corner)
+            if corner not in wanted:
+                cells.append("")
+            elif samples:
+                cells.append(cell_text(samples))
+            else:
+                cells.append(missing.get(name, "no value"))
+        label = LABELS[name] + (" (stretch)" if row.get("stretch") and "stretch" not in LABELS[name] else "")
+        lines.append([label, limit_text(row), row.get("unit", ""), *cells,
+                      SOURCES.get(bench, DEFAULT_SOURCE), bench])
+    return lines
+
+
+HEADER = ["row", "limit", "unit", *CORNERS, "source", "bench"]
+
+
+def markdown(lines):
+    out = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    out += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(out)
+
+
+def restructured(lines):
+    def quoted(cells):
+        return ", ".join('"' + cell.replace('"', '""') + '"' for cell in cells)
+    out = [".. csv-table::", "   :header: " + quoted(HEADER), ""]
+    out += ["   " + quoted(line) for line in lines]
+    return "\n".join(out)
+
+
+def replace_between(path, text, start, end):
+    with open(path) as handle:
+        content = handle.read()
+    if content.count(start) != 1 or content.count(end) != 1:
+        raise ResultsError(f"{path}: needs exactly one {start!r} and one {end!r}")
+    head, rest = content.split(start)
+    _, tail = rest.split(end)
+    with open(path, "w") as handle:
+        handle.write(head + start + "\n" + text + "\n" + end + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", required=True, help="the run that made the values, e.g. a commit")
+    parser.add_argument("--values", nargs="+", required=True, help="CONFIG=VALUES.csv pairs")
+    parser.add_argument("--readme", help="README to update between its results markers")
+    parser.add_argument("--rst", help="reST file to write")
+    args = parser.parse_args(argv)
+
+    specification, project = [], []
+    values = {}
+    for pair in args.values:
+        config, _, path = pair.partition("=")
+        if not path or not os.path.exists(path):
+            raise ResultsError(f"no values file in {pair!r}")
+        locked = os.path.splitext(config)[0] + ".limits.toml"
+        locked_names = {row["name"] for row in load_config(locked)} if os.path.exists(locked) else set()
+        for row in load_config(config):
+            (specification if row["name"] in locked_names else project).append(row)
+        for name, corners in load_values(path).items():
+            values.setdefault(name, {}).update(corners)
+
+    pending = {}
+    for line in open("signoff/pending"):
+        match = re.match(r"\S+:spec:(\S+)\s", line)
+        if match:
+            pending[match.group(1)] = "pending"
+
+    tables = {"specification": table(specification, values, pending),
+              "project": table(project, values, pending)}
+    note = f"Generated by doc/results_table.py from `signoff run` on {args.run}; do not edit by hand."
+    if args.readme:
+        text = (f"{note}\n\n{markdown(tables['specification'])}\n\n"
+                f"The project's own rows, from the same run:\n\n{markdown(tables['project'])}")
+        replace_between(args.readme, text, "<!-- results start -->", "<!-- results end -->")
+    if args.rst:
+        with open(args.rst, "w") as handle:
+            handle.write(f".. {note}\n\nSpecification rows\n~~~~~~~~~~~~~~~~~~\n\n"
+                         f"{restructured(tables['specification'])}\n\n"
+                         f"Project rows\n~~~~~~~~~~~~\n\n{restructured(tables['project'])}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        sys.exit(1)

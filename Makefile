@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := ota cmfb bias_bank vcm_ref fb_net wake_sw
@@ -10,7 +12,7 @@ BENCHES := ac loop noise im3 offset recover wake
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_bcs,ss_hot_bcs,ff_cold_wcs
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-rules layout-png sequencer sequencer-bench typical test pytest signoff plots crossings clean
+.PHONY: all netlists layout layout-rules layout-png sequencer flow sequencer-bench typical test pytest signoff plots crossings clean
 
 all: netlists layout sequencer typical
 
@@ -40,15 +42,12 @@ layout-rules: layout
 layout-png: layout
 	$(PYTHON) doc/layout_png.py build/layout/ota_cmfb.gds doc/layout.png
 
-sequencer: build/netlist/seq.spice
+# the sequencer through the kit's stock OpenROAD flow; its routed netlist is the one the benches simulate
+sequencer flow: build/netlist/seq.spice
 
-build/rtl/seq_gates.v: rtl/seq.sv rtl/synth.tcl
-	@mkdir -p build/rtl
-	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
-
-build/netlist/seq.spice: build/rtl/seq_gates.v rtl/gates_to_spice.py
-	@mkdir -p build/netlist
-	$(PYTHON) rtl/gates_to_spice.py build/rtl/seq_gates.v build/netlist/seq.spice
+build/netlist/seq.spice: rtl/seq.sv flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/corner_reports.tcl \
+		flow/cdl_to_spice.py flow/flow_figures.py
+	bash flow/run_flow.sh
 
 # the sequencer's Icarus benches on the RTL and the gate netlist, with the kit's cells in place of
 # the ones that signoff supplies
@@ -61,7 +60,7 @@ typical: netlists layout sequencer
 		signoff sim signoff/alma_tia.toml $$bench --corner tt || exit 1; \
 	done
 
-test: netlists layout sequencer pytest layout-rules signoff
+test: netlists layout sequencer pytest layout-rules flow signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -216,3 +216,23 @@ bench switches (1 Ohm) held OUTP and OUTN at VDD against the preset pull-downs
 with 20 mA. Slower clock edges (200 ps) or 10 Ohm switches each got past it in
 a 120 ns run. The bench switches are now 10 Ohm, as in the recover bench. The
 outputs then start at 0.98 V at ss_hot (VDD 1.08 V) and the whole bench runs.
+
+Clock gate check missing for the stop flop
+------------------------------------------
+The first constraints left the clock gate unchecked at its stop input, with no
+warning. The READY flop is clocked through the OR gate that its own output
+feeds, so OpenSTA breaks that loop by disabling the gate's arc from the stop
+input and then infers no gating check there (it did infer one for PD on the
+same gate). The SDC now finds the gate as the one cell on the clk net and
+bounds every register path into it between 0 and half a period, which the
+flow reports in its "path delay" group.
+
+Antenna count read from the wrong report format
+-----------------------------------------------
+The first reader of the router's antenna report counted lines starting with
+"Net ", the form of older OpenROAD reports. The installed OpenROAD writes
+"Net: NAME", so any violation would have stopped the flow bench as an
+unreadable report, and the clean (empty) report gave no sign of it. We found it
+by checking the routed block against a copy of the technology LEF with every
+antenna ratio cut to 0.5 (48 nets). The reader now accepts both forms and must
+agree with the count of the antenna check in the route log.

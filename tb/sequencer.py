@@ -12,12 +12,14 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "rtl"))
-import gates_to_spice  # noqa: E402
+sys.path.insert(0, str(ROOT / "flow"))
+import cdl_to_spice  # noqa: E402
 
 BENCH = ROOT / "tb" / "seq_tb.sv"
 RTL = ROOT / "rtl" / "seq.sv"
-GATES = ROOT / "build" / "rtl" / "seq_gates.v"
+FLOW = ROOT / "build" / "flow"
+FLOW_RTL = FLOW / "seq.sv"
+GATES = FLOW / "results" / "ihp-sg13g2" / "seq" / "base" / "6_final.v"
 SPICE = ROOT / "build" / "netlist" / "seq.spice"
 CONFIG = ROOT / "signoff" / "alma_tia.toml"
 TOPS = {"seq_tb": ("trials", "checks", "failures"), "seq_reset_tb": ("checks", "failures", "unknown_outputs")}
@@ -71,21 +73,14 @@ def kit_verilog():
     return files
 
 
-def stale_netlists(out):
-    """Synthesise rtl/seq.sv afresh. Each built netlist of the wake bench that differs from it is one failed check."""
-    for path in (GATES, SPICE):
+def stale_netlists():
+    """The routed netlists must come from a flow run on this rtl/seq.sv. A stale one is one failed check."""
+    for path in (FLOW_RTL, GATES, SPICE):
         if not path.is_file():
-            raise BenchError(f"no {path.relative_to(ROOT)}: run make sequencer")
-    with tempfile.TemporaryDirectory(dir=out) as scratch:
-        scratch = Path(scratch)
-        (scratch / "rtl").symlink_to(ROOT / "rtl")
-        env = dict(os.environ, TMPDIR="/tmp")
-        run(["yosys", "-q", "-c", "rtl/synth.tcl"], out / "synth.log", cwd=scratch, env=env)
-        run([sys.executable, str(ROOT / "rtl" / "gates_to_spice.py"), "build/rtl/seq_gates.v", "seq.spice", "cells.txt"],
-            out / "gates_to_spice.log", cwd=scratch)
-        pairs = ((scratch / "build" / "rtl" / "seq_gates.v", GATES), (scratch / "seq.spice", SPICE))
-        return [f"{built.relative_to(ROOT)} is not the synthesis of rtl/seq.sv (make sequencer)"
-                for fresh, built in pairs if fresh.read_text() != built.read_text()]
+            raise BenchError(f"no {path.relative_to(ROOT)}: run make flow")
+    if FLOW_RTL.read_text() != RTL.read_text():
+        return ["the routed netlists come from another rtl/seq.sv than this one (make flow)"]
+    return []
 
 
 def used_cells(spice_text):
@@ -99,8 +94,9 @@ def cell_mismatches(spice, netlist, config):
     wanted = used | DRIVER_CELLS
     entries = tomllib.loads(Path(config).read_text()).get("cell", [])
     listed = {entry["name"] for entry in entries if entry.get("schematic") == "" and entry["name"].startswith("sg13g2_")}
-    kit = gates_to_spice.read_kit_pins(gates_to_spice.kit_spice_path())
-    given = gates_to_spice.read_kit_pins(netlist)
+    kit_spice = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    kit = cdl_to_spice.kit_pins(kit_spice / "sg13g2_stdcell.spice")
+    given = cdl_to_spice.kit_pins(netlist)
     misses = [f"{name} is used but not a kit cell of {Path(config).name}" for name in sorted(wanted - listed)]
     misses += [f"{name} is a kit cell of {Path(config).name} but unused" for name in sorted(listed - wanted)]
     misses += [f"{name} has pins {given.get(name)} in {netlist}, {kit.get(name)} in the kit"
@@ -110,12 +106,12 @@ def cell_mismatches(spice, netlist, config):
 
 def write_flop_include(gates, path):
     """Macros that set every flop of the gate netlist through its D pin, for the power-up test."""
-    _, _, _, _, _, instances = gates_to_spice.parse_verilog(Path(gates).read_text())
-    flops = [name for cell, name, _ in instances if re.match(r"sg13g2_[a-z]*df", cell)]
+    flops = re.findall(r"^\s*sg13g2_[a-z]*df\w*\s+(\S+)\s*\(", Path(gates).read_text(), flags=re.M)
     if not flops:
         raise BenchError(f"no flop in {gates}")
-    sets = " \\\n".join(f"  force dut.{name}.D = state[{index}];" for index, name in enumerate(flops))
-    releases = " \\\n".join(f"  release dut.{name}.D;" for name in flops)
+    names = [name if not name.startswith("\\") else name + " " for name in flops]
+    sets = " \\\n".join(f"  force dut.{name}.D = state[{index}];" for index, name in enumerate(names))
+    releases = " \\\n".join(f"  release dut.{name}.D;" for name in names)
     path.write_text(f"`define SEQ_FLOPS {len(flops)}\n`define SEQ_SET_FLOPS(state) \\\n{sets}\n"
                     f"`define SEQ_RELEASE_FLOPS \\\n{releases}\n")
     return len(flops)
@@ -138,12 +134,12 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     try:
-        for tool in ("iverilog", "vvp", "yosys"):
+        for tool in ("iverilog", "vvp"):
             if not shutil.which(tool):
                 raise BenchError(f"{tool} is not installed")
         if not args.netlist:
             raise BenchError("no cell netlist: set SIGNOFF_NETLIST or give --netlist")
-        misses = stale_netlists(out) + cell_mismatches(SPICE, args.netlist, CONFIG)
+        misses = stale_netlists() + cell_mismatches(SPICE, args.netlist, CONFIG)
         for miss in misses:
             print(f"failed: {miss}")
         flops = write_flop_include(GATES, out / "seq_gate_flops.svh")
@@ -159,7 +155,7 @@ def main():
                 for line in (out / f"{variant}_{top}.log").read_text().splitlines():
                     if line.startswith("NOTE "):
                         print(f"{variant} {top}: {line[5:]}")
-    except (BenchError, gates_to_spice.NetlistError, OSError) as error:
+    except (BenchError, cdl_to_spice.NetlistError, OSError) as error:
         print(f"sequencer: {error}", file=sys.stderr)
         return 1
 

@@ -79,7 +79,8 @@ def test_kit_cells_match(tmp_path):
     spice = tmp_path / "seq.spice"
     spice.write_text(SPICE_TEXT)
     config = kit_config(tmp_path, ["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_or2_1"])
-    kit = sequencer.gates_to_spice.kit_spice_path()
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                       "sg13g2_stdcell.spice")
     assert sequencer.used_cells(SPICE_TEXT) == {"sg13g2_inv_1", "sg13g2_or2_1"}
     assert sequencer.cell_mismatches(spice, kit, config) == []
 

@@ -1,0 +1,41 @@
+current_design seq
+
+set clk_period 25.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# Synchronous outputs
+# READY is sampled by the user's logic on clk, and PRESET and HOLD drive the core's switches in
+# step with it, so all three get a fifth of the period and must never change before the edge.
+set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports {preset hold ready}]
+set_output_delay -clock clk -min 0.0 [get_ports {preset hold ready}]
+
+# Asynchronous PD
+# PD has no relation to clk, so it gets no input delay. It resets every flop at once and its
+# release reaches the counter only through the two-flop synchroniser, while every other flop
+# already holds its reset value, so recovery and removal at the reset pins are false. PD also
+# drives the clock gate, whose output it holds high while the flops are in reset, so the gating
+# check inferred there is false too. The false path keeps a later input delay from timing PD
+# against clk.
+set_false_path -from [get_ports pd] -to [get_clocks clk]
+
+# PD_A is PD passed straight to the core's power switches. It must follow well within the first
+# synchroniser clock.
+set_max_delay 5.0 -from [get_ports pd] -to [get_ports pd_a]
+
+# Clock gate
+# The gate is the one cell on the clk net. Its stop input comes from a flop clocked through the
+# gate itself, so OpenSTA breaks that loop at the stop input and infers no gating check there.
+# The check is written out instead: stop must change while clk is high, after the rising edge
+# that launched it and before clk falls half a period later.
+set clock_gate [get_cells -of_objects [get_pins -of_objects [get_nets clk] -filter "direction == input"]]
+set clock_gate_inputs [get_pins -of_objects $clock_gate -filter "direction == input"]
+set_max_delay [expr {0.5 * $clk_period}] -from [all_registers] -to $clock_gate_inputs
+set_min_delay 0.0 -from [all_registers] -to $clock_gate_inputs
+
+# Derate of 5% on every delay
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

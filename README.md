@@ -6,7 +6,7 @@ current-driven passive mixer, turns the mixer's differential current into a
 differential voltage with 5 kOhm of gain, and wakes from power-down in under
 1 us. The core is a fully differential two-stage Miller OTA with resistive
 feedback, a differential-difference CMFB, a bias bank with power-down switches
-and a SystemVerilog wake-up sequencer synthesised to the kit's standard cells.
+and a SystemVerilog wake-up sequencer placed and routed in the kit's standard cells.
 
 ```
               IBIAS (10 uA in)    CLK (40 MHz)     PD
@@ -73,6 +73,22 @@ CMFB 5,164), with no DRC error in the kit's KLayout deck, an LVS match and no
 violation of the project's own LU.b and wide-line spacing checks
 (`make layout-rules`). Its picture is in the datasheet (`doc/layout.png`).
 
+The sequencer is placed and routed by the kit's stock OpenROAD flow
+(`make flow`, files in `flow/`). Its die is 140 by 140 um around a core of 100
+by 100 um, the least that the platform's power ring accepts, so its 50-odd
+standard cells (10 flops, the clock buffers, hold delay cells and buffers on
+ports and the reset net) fill about 10% of the core. The constraints clock CLK
+at 40 MHz with a 5% derate on every delay, give READY, PRESET and HOLD a fifth
+of the period to the user's flops, treat PD as asynchronous, bound PD to PD_A
+at 5 ns and check the clock gate's stop input within half a period. The routed
+block is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners, and its GDS goes through the kit's KLayout DRC deck with the antenna
+rules. The density rules are not run on it, because the block carries no metal
+fill. `make flow` takes about two minutes on 2 cores, half of it in the DRC
+deck; its slack and violation figures are in the results table above. The wake
+bench simulates the routed netlist itself, written by OpenROAD's write_cdl on
+the kit's cells.
+
 The block benches were also run at five crossings of the specification's
 ranges, on the same circuit; `doc/crossings.rst` has the figures and the run.
 Every row held there except the project's own CM sensing row at ff, 1.08 V,
@@ -104,21 +120,23 @@ datasheet.
 ## Building and testing
 
 The project needs the tools of this machine's image: ngspice 45 with the IHP
-OSDI models, xschem, Magic, Yosys with read_slang, Icarus Verilog 13, Python 3
-with numpy, scipy, pytest and the klayout module, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose last line is
+OSDI models, xschem, Magic, Yosys with read_slang, Icarus Verilog 13, OpenROAD
+with its flow scripts under `$FLOW_HOME`, KLayout, Python 3 with numpy, scipy,
+pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
 on the open list `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, draws the core, synthesises the sequencer to kit cells and writes its SPICE, then runs every bench once at the typical corner |
+| `make` | netlists the xschem leaves, draws the core, runs the sequencer through the OpenROAD flow and writes its routed SPICE, then runs every bench once at the typical corner |
+| `make flow` | the sequencer from RTL to routed GDS in the kit's stock OpenROAD flow (`build/flow/`), the kit's DRC deck on it, its routed netlist as `build/netlist/seq.spice`, and its slack and violation figures |
 | `make layout` | runs `layout/ota_cmfb.tcl` in Magic and writes the core's GDS to `build/layout/` |
 | `make layout-rules` | the project's own LU.b and wide-line spacing checks on the drawn core |
 | `make sequencer-bench` | the sequencer's self-checking bench and reset test in Icarus, on the RTL and on the gate netlist (bench `sequencer` of `signoff/alma_tia.toml`) |
 | `make crossings` | the block benches at five crossings of the specification's ranges, outside CI; writes `doc/crossings.rst` |
 | `make plots` | redraws the datasheet curves in `doc/` from the typical runs of `make` (needs matplotlib 3.11) |
-| `make test` | the same build, then pytest, the own layout checks, then `signoff run` on every configuration in `signoff/` with the ngspice CPU time of every bench run, then prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | the same build with the flow, then pytest, the own layout checks, then `signoff run` on every configuration in `signoff/` with the ngspice CPU time of every bench run, then prints `signoff/pending` (this is what `.ci/run` calls) |
 
 The sequencer bench (`tb/seq_tb.sv`, run by `tb/sequencer.py`) checks every
 output and the gated clock, clock by clock, against a model of the sequence in
@@ -128,8 +146,8 @@ at every clock of a wake-up. The reset test counts unknown output bits after
 PD is asserted from unknown flops, and starts all 1024 states of the ten flops
 and 1000 seeded draws with PD low, where it checks the power-up bounds above.
 Both run on the RTL and on the gate netlist. The `failures` figure also counts
-one failure for each of `build/rtl/seq_gates.v` and `build/netlist/seq.spice`
-that is not the synthesis of `rtl/seq.sv`, and one for each kit cell that the
+one failure where the routed netlists come from a flow run on another
+`rtl/seq.sv` than the one checked out, and one for each kit cell that the
 configuration lists but the netlist and the wake bench's drivers don't use, or
 the reverse.
 
@@ -140,7 +158,8 @@ the reverse.
 | `design/` | xschem leaves, drawn by hand |
 | `netlist/` | hand-written SPICE levels `ota_cmfb.spice`, `tia_core.spice` and `alma_tia.spice` |
 | `layout/` | the Magic script of the core, its GDS finishing step and the own rule checks |
-| `rtl/` | the sequencer, its Yosys script and the gate-level to SPICE writer |
+| `rtl/` | the sequencer |
+| `flow/` | the sequencer's OpenROAD flow configuration and constraints, its run script, the CDL to SPICE step and the reader of its reports |
 | `sizing/` | the EKV device fit, its generated table and the Miller sizing procedure |
 | `tb/` | ngspice benches, their shared parts, the measurement scripts and the crossing corners |
 | `signoff/` | the sign-off configurations (`alma_tia.toml` for the macro, `ota_cmfb.toml` for the drawn core), the copied limits and the open list |

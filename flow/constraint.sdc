@@ -27,11 +27,15 @@ set_false_path -from [get_ports pd] -to [get_clocks clk]
 set_max_delay 5.0 -from [get_ports pd] -to [get_ports pd_a]
 
 # Clock gate
-# The gate is the one cell on the clk net. Its stop input comes from a flop clocked through the
-# gate itself, so OpenSTA breaks that loop at the stop input and infers no gating check there.
-# The check is written out instead: stop must change while clk is high, after the rising edge
-# that launched it and before clk falls half a period later.
-set clock_gate [get_cells -of_objects [get_pins -of_objects [get_nets clk] -filter "direction == input"]]
+# The gate is the cell that drives gated_clk (synthesis may put an inverter between clk and it).
+# Its stop inputs come from flops clocked through the gate itself, so OpenSTA breaks that loop at
+# the gate and infers no gating check there. The check is written out instead: stop must change
+# while clk is high, after the rising edge that launched it and before clk falls half a period
+# later.
+set clock_gate [get_cells -of_objects [get_pins -of_objects [get_nets gated_clk] -filter "direction == output"]]
+if {[llength $clock_gate] != 1} {
+  error "expected one driver of gated_clk, found [llength $clock_gate]"
+}
 set clock_gate_inputs [get_pins -of_objects $clock_gate -filter "direction == input"]
 set_max_delay [expr {0.5 * $clk_period}] -from [all_registers] -to $clock_gate_inputs
 set_min_delay 0.0 -from [all_registers] -to $clock_gate_inputs

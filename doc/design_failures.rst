@@ -227,6 +227,15 @@ same gate). The SDC now finds the gate as the one cell on the clk net and
 bounds every register path into it between 0 and half a period, which the
 flow reports in its "path delay" group.
 
+After the power-up repair the flow's synthesis put an inverter on clk in front
+of a NAND3 that makes gated_clk. The one cell on the clk net was then the
+inverter, whose only input is clk, so the bound above reached no register path
+and the check was empty again. The SDC now takes the cell that drives
+gated_clk, and stops the flow if it finds no such cell or more than one. The
+final report shows the paths into the NAND3's stop inputs (least slack 0.75 ns
+on the short side at the slow corner, flow run on commit 51e8778 with this
+change).
+
 Antenna count read from the wrong report format
 -----------------------------------------------
 The first reader of the router's antenna report counted lines starting with

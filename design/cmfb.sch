@@ -137,33 +137,31 @@ N 1080 -410 1080 -390 {lab=sb2}
 N 1080 -390 920 -390 {lab=sb2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -280 0 0 {name=M5 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 400 -320 400 -310 {lab=sa1}
-N 400 -280 410 -280 {lab=sa1}
-N 410 -280 410 -320 {lab=sa1}
-N 410 -320 400 -320 {lab=sa1}
-T {pair A, weak inversion keeps
-Vsg low, well on source} 411 -235 0 0 0.2 0.2 {}
+N 400 -280 420 -280 {lab=vdd}
+C {lab_pin.sym} 420 -280 0 1 {name=l19 sig_type=std_logic lab=vdd}
+T {pair A, weak inversion, well on
+vdd: the body effect lifts the
+source on a low output, off cmc
+at ff, 1.08 V, 85 C} 411 -235 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -280 0 1 {name=M6 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 720 -320 720 -310 {lab=sa2}
-N 720 -280 710 -280 {lab=sa2}
-N 710 -280 710 -320 {lab=sa2}
-N 710 -320 720 -320 {lab=sa2}
-T {pair A, vcm side} 709 -235 0 1 0.2 0.2 {}
+N 720 -280 700 -280 {lab=vdd}
+C {lab_pin.sym} 700 -280 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {pair A, vcm side, well on vdd} 709 -235 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -280 0 0 {name=M8 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 920 -320 920 -310 {lab=sb2}
-N 920 -280 930 -280 {lab=sb2}
-N 930 -280 930 -320 {lab=sb2}
-N 930 -320 920 -320 {lab=sb2}
-T {pair B, vcm side} 931 -235 0 0 0.2 0.2 {}
+N 920 -280 940 -280 {lab=vdd}
+C {lab_pin.sym} 940 -280 0 1 {name=l21 sig_type=std_logic lab=vdd}
+T {pair B, vcm side, well on vdd} 931 -235 0 0 0.2 0.2 {}
 N 760 -280 880 -280 {lab=gv}
 C {lab_wire.sym} 840 -280 0 0 {name=l16 sig_type=std_logic lab=gv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -280 0 1 {name=M7 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -280 0 1 {name=l17 sig_type=std_logic lab=gn}
 N 1240 -320 1240 -310 {lab=sb1}
-N 1240 -280 1230 -280 {lab=sb1}
-N 1230 -280 1230 -320 {lab=sb1}
-N 1230 -320 1240 -320 {lab=sb1}
+N 1240 -280 1220 -280 {lab=vdd}
+C {lab_pin.sym} 1220 -280 0 0 {name=l22 sig_type=std_logic lab=vdd}
 T {pair B, weak inversion,
-well on source} 1229 -235 0 1 0.2 0.2 {}
+well on vdd} 1229 -235 0 1 0.2 0.2 {}
 N 720 -250 720 -170 {lab=ref}
 N 920 -250 920 -170 {lab=ref}
 N 720 -170 820 -170 {lab=ref}

@@ -2,7 +2,7 @@ Crossing runs
 =============
 
 The block benches ac, loop, noise, im3 and recover were run once at the crossings
-of the specification's ranges with `make crossings` on commit 39be01c,
+of the specification's ranges with `make crossings` on commit bb8fcb4,
 with cmfb and ota extracted from the drawn core and the other leaves as schematics (signoff tags the run schematic).
 This file is written by ``tb/crossings_table.py`` from that run; a figure
 outside its limit is marked missed. The four sign-off corners are not
@@ -27,57 +27,57 @@ repeated here.
      - 5.445
    * - im3
      - at most -60 dBc
-     - -76.89
-     - -93.51
-     - -94.78
-     - -84.36
-     - -93.17
+     - -77.85
+     - -93.68
+     - -95.2
+     - -85.08
+     - -93.55
    * - input_impedance
      - at most 250 Ohm
-     - 142.7
+     - 142.8
      - 116.3
-     - 88.09
+     - 88.12
      - 153.7
      - 107.8
    * - noise
      - at most 14 pA/rtHz
      - 11.12
      - 7.74
-     - 7.654
+     - 7.655
      - 11.74
-     - 7.388
+     - 7.389
    * - dm_phase_margin
      - at least 45 deg
-     - 82.79
-     - 79.47
-     - 77.43
-     - 83.21
-     - 78.65
+     - 82.78
+     - 79.45
+     - 77.41
+     - 83.19
+     - 78.63
    * - cm_phase_margin
      - at least 45 deg
-     - 56.52
-     - 58.87
-     - 57.48
-     - 53.57
-     - 60.79
+     - 58.48
+     - 61.68
+     - 59.69
+     - 55.76
+     - 63.28
    * - cm_phase_margin_held
      - at least 50 deg
-     - 56.52
-     - 58.87
-     - 57.48
-     - 53.57
-     - 60.79
+     - 58.48
+     - 61.68
+     - 59.69
+     - 55.76
+     - 63.28
    * - cm_sensing_at_swing
      - at least 0.8
-     - 0.7761 (missed)
-     - 0.9967
-     - 0.9897
-     - 0.9261
-     - 0.9935
+     - 0.9303
+     - 1.001
+     - 0.9954
+     - 0.9895
+     - 0.9987
    * - latch_recovery
      - at most 1000 ns
-     - 94.04
-     - 149.6
-     - 85.62
-     - 107.1
-     - 128.4
+     - 93.78
+     - 151.8
+     - 85.66
+     - 110.1
+     - 128.6

@@ -175,6 +175,40 @@ worst case) and at tt:
 - Speed-up capacitor 0.34 pF and degeneration 30 kOhm (as built): 53.6 and
   57.5 deg on the extracted core, output CM 8 mV above the first cut at tt.
 
+CMFB sensing at the ff, 1.08 V, 85 C crossing
+---------------------------------------------
+At the crossing ff, 1.08 V, 85 C with bcs passives, the project row
+cm_sensing_at_swing read 0.776 against 0.8 in ``make crossings`` on the
+extracted core, and the same on the schematic, so the layout had no share.
+With the outputs held at 0.551 and 0.149 V (the im3 bench's held swing), the
+divider put the gate of M7 at 0.099 V. Its source sat at 0.462 V and cmc at
+0.373 V. M7 kept 88 mV from source to drain against a saturation voltage of
+161 mV, and its output conductance rose to 0.37 of its gm (0.04 at tt). The
+gain from output common mode to cmc fell from 0.63 at rest to 0.52. The cause
+is the spread between the pair's Vsg and cmc, which is the Vgs of M3C in the
+OTA. At ff and 85 C the PMOS Vsg drops more than cmc does, so the source on
+the low output falls towards cmc. At ss_cold the tail on the high output is
+the short side instead (0.196 V left).
+
+The pair wells are now tied to vdd instead of to the sources. The body effect
+raises the threshold most where the source is lowest, so the source on the
+low output rises by 84 mV at ff_hot_low while the tail on the high output at
+ss_cold loses only 31 mV (0.173 and 0.165 V left, held-swing operating points
+on the schematic). Narrower pairs lift the high and the low source alike.
+Half-width pairs took the same 31 mV from the ss_cold tail but gave only
+49 mV at ff_hot_low (ratio 0.862), and quarter width gave 0.907 with 0.128 V
+of tail left at ss_cold. Pair lengths of 1 um and 0.3 um gave 0.826 and
+0.751.
+
+As built, the ratio is 0.930 at ff_hot_low in ``make crossings`` and 0.996,
+1.021, 1.000 and 0.950 at tt, ss_cold, ss_hot and ff_hot (extracted core,
+``signoff sim`` one corner at a time). The body effect lowers the CM loop gain
+by about 10%, so its margin rose to 55.8 deg at ss, 1.08 V, 85 C, bcs and
+59.0 to 60.3 deg at the four corners. The output common mode at tt is
+0.4225 V, and 30 mismatch samples on the schematic span 0.396 to 0.456 V. The
+layout keeps its wells and taps, and the taps now reach the vdd trunk, so the
+area is unchanged.
+
 Latched while active
 --------------------
 A common-mode pulse that takes INP, INN, OUTP and OUTN to VDD latched the

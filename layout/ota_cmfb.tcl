@@ -318,7 +318,7 @@ tag zeron metal5 3.7 2.2 5.3 3.8
 #-----------------------------------------------------------------------
 # Mirrored about x = 20. Pair a (M5, M6 and tails M1, M2) is on the left and
 # pair b (M7, M8 and tails M3, M4) on the right, each pair device in its own
-# well tied to its source. The three divider strings share one array of
+# well tied to vdd. The three divider strings share one array of
 # bars on the axis, with C1 and C2 below.
 
 set cell cmfb
@@ -362,21 +362,25 @@ mirror {
     strap [mx 11.26] 82.55 [mx 6.4] 83.01
 
     # vdd and pbias to the tails
-    trunk [mx 13.2] 98.4 [mx 12.6] 113
+    trunk [mx 13.2] 81.0 [mx 12.6] 113
     via 3 4 [mx 13.15] 98.5 [mx 12.65] 101.5
     via 3 4 [mx 13.15] 111 [mx 12.65] 112.8
     trunk [mx 14.5] 96 [mx 13.9] 107.46
     via 3 4 [mx 14.45] 107.08 [mx 13.95] 107.38
     via 4 5 [mx 14.45] 96.1 [mx 13.95] 96.9
 
-    # sources and wells: sa1 (sb1) to one end of R1 (R2), sa2 (sb2) to the other
+    # sources: sa1 (sb1) to one end of R1 (R2), sa2 (sb2) to the other
     foreach {dx yr} {15.6 78.94 8.8 20.66} {
         trunk [mx $dx+0.3] $yr [mx $dx-0.3] 105.7
-        foreach {y1 y2} {102.4 105.6 84.4 87.6 81.05 81.75} {
+        foreach {y1 y2} {102.4 105.6 84.4 87.6} {
             via 3 4 [mx $dx+0.25] $y1 [mx $dx-0.25] $y2
         }
         via 1 3 [mx $dx+0.25] 81.05 [mx $dx-0.25] 81.75
     }
+
+    # pair wells to vdd, down the vdd trunk
+    strap [mx 18.3] 81.0 [mx 7.5] 81.8
+    via 3 4 [mx 13.15] 81.1 [mx 12.65] 81.7
 
     # R1 (R2) is too long to fit between the NMOS ring and the pairs, so it
     # sits in the free column beside the bars, where it clears the ring.

@@ -2,7 +2,7 @@ Crossing runs
 =============
 
 The block benches ac, loop, noise, im3 and recover were run once at the crossings
-of the specification's ranges with `make crossings` on commit bb8fcb4,
+of the specification's ranges with `make crossings` on commit bb8fcb4 with the CMFB change of commit 898975c applied (its pair bodies on VDD), the same circuit as 898975c,
 with cmfb and ota extracted from the drawn core and the other leaves as schematics (signoff tags the run schematic).
 This file is written by ``tb/crossings_table.py`` from that run; a figure
 outside its limit is marked missed. The four sign-off corners are not

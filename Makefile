@@ -8,11 +8,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := ota cmfb bias_bank vcm_ref fb_net wake_sw
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := ac loop noise im3 offset recover wake
+BENCHES := ac loop noise im3 offset recover wake model
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_bcs,ss_hot_bcs,ff_cold_wcs
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-rules layout-png sequencer flow sequencer-bench typical test pytest signoff plots crossings clean
+.PHONY: all netlists layout layout-rules layout-png sequencer flow sequencer-bench typical test pytest signoff plots crossings model blockers dynamic-range clean
 
 all: netlists layout sequencer typical
 
@@ -81,6 +81,17 @@ crossings: netlists layout sequencer
 		--out build/crossings || status=1; \
 	$(PYTHON) tb/crossings_table.py build/crossings/spec/values.csv > doc/crossings.rst || exit 1; \
 	cat doc/crossings.rst; exit $$status
+
+# the behavioural model: one fit at tt and its figures
+model: netlists layout
+	signoff sim signoff/alma_tia.toml model --corner tt --out build/model
+
+# records from fresh model fits, outside CI; each writes its table and plot to doc/
+blockers: netlists layout
+	$(PYTHON) model/records.py blockers
+
+dynamic-range: netlists layout
+	$(PYTHON) model/records.py dynamic-range
 
 # datasheet curves from the typical runs of `make typical` (needs matplotlib)
 plots:

@@ -279,3 +279,53 @@ unreadable report, and the clean (empty) report gave no sign of it. We found it
 by checking the routed block against a copy of the technology LEF with every
 antenna ratio cut to 0.5 (48 nets). The reader now accepts both forms and must
 agree with the count of the antenna check in the route log.
+
+Model bench ran on with default tone currents
+---------------------------------------------
+The model's first two-tone deck asked for ``ac lin 2`` between the tones,
+which ngspice ran as one point, so indexing the second failed, the tone
+currents kept their 1 uA defaults and the transient ran at 5 mV with no
+product to measure. ngspice still exited 0. The deck now takes three points as
+the im3 bench does, the bench reads every ngspice log for errors and aborted
+runs, and it refuses a transistor tone more than 1% off 200 mV.
+
+Second stage fitted with its common mode free
+---------------------------------------------
+The first DC fit of the second stage held only the differential voltages and
+left the common modes to the CMFB loop. Its third-order terms came out three
+to five times larger than with the common modes held, with other signs, and the model
+gave -94.6 dBc at tt and -108.4 dBc at ss_hot against -90.4 and -83.3 dBc on
+transistors. At DC the common-mode loop holds stage 1 in a way it does not at
+the 0.2 to 2.4 MHz of the second-order products. The sweep now holds both
+common modes at their closed-loop values, and the common-mode path was
+estimated apart (about -105 dBc at ss_hot).
+
+Cubic of the second stage short at ss_hot
+-----------------------------------------
+The third-order terms of the second stage's transfer alone gave -93.9 dBc at
+ss_hot against -83.3 dBc on transistors, and a cubic fitted over a wider sweep
+moved by several dB with the sweep. At the test's swing M6's drain nears its
+Vdsat at ss_hot, and the transistors' IM3 rises 2.5 dB per dB there. The model
+keeps the whole fitted transfer (odd, to ninth order) and takes its products
+along the loop's own two-tone swing: -84.4 dBc.
+
+gm6 and G2 not separable from the mixer alone
+---------------------------------------------
+Fitted from one AC run driven from the mixer, the output node gave gm6 from
+6 to 22 mS depending on the band, since inside the loop v1 and vo keep a fixed
+ratio at low frequency. A second AC run drives the outputs, and the fit now
+gives 22.0 mS at tt, as the DC sweep does.
+
+Wake time constant fitted across a zero crossing
+------------------------------------------------
+At ss_hot the hold release overshoots and crosses its final value once more
+at 63 ns, and the first fit of the settling slope started there and stopped
+with too few points. The fit now takes the monotonic tail after the last
+crossing and the last sample outside 10%, up to the last sample outside 0.3%.
+
+Second-stage sweep one point short
+----------------------------------
+With the planted bias fault at ss_cold, the stage-1 span of the second-stage
+sweep came out such that ngspice's rounding of the step left the last point
+out (40 by 41 points), and the bench stopped on the short file, as it should.
+Each sweep now ends half a step past its span.

@@ -39,7 +39,7 @@ LABELS = {
     "cm_sensing_at_swing": "CM sensing at full swing over rest",
     "latch_recovery": "recovery from inputs and outputs forced to a rail",
     "output_cm_mismatch": "output common mode of 30 mismatch samples",
-    "model_im3_level": "model IM3 at the specification's tones",
+    "model_loop_gain_upper_product": "model loop gain at 1.4 MHz, the upper IM3 product",
     "unity_gain_frequency": "core unity-gain frequency with its loads",
 }
 

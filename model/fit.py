@@ -1,0 +1,234 @@
+"""Readers of the model bench's simulation results, and the fits that make the model."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
+import measure  # noqa: E402
+
+import tia  # noqa: E402
+from tia import Feedback, ModelError, Ota, Stage  # noqa: E402
+
+# the in-loop fit uses this band; above it the extracted wiring and the
+# devices' distributed gates no longer look like the lumped half circuit
+FIT_LOW = 1e3
+FIT_HIGH = 100e6
+
+
+# Readers
+def read_values(path, names):
+    """`name = number` lines of an ngspice log; every name exactly once and finite."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: can't be read ({error.strerror})") from None
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise ModelError(f"{path}: {len(found)} lines give {name}, expected one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ModelError(f"{path}: {name} = {found[0]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: {name} is not finite")
+        values[name] = value
+    return values
+
+
+def read_sweep(path, names, least=2, complex_values=True):
+    """Vectors that ngspice's wrdata wrote, each with its own scale column, on one common scale.
+
+    Complex vectors are written as their real and imaginary parts, in that order.
+    """
+    width = 2 * len(names) * (2 if complex_values else 1)
+    columns = measure.read_columns(path, width, least)
+    scale = columns[0]
+    for k in range(0, width, 2):
+        if np.any(columns[k] != scale):
+            raise ModelError(f"{path}: column {k + 1} is not the common scale")
+    values = columns[1::2]
+    if complex_values:
+        values = values[0::2] + 1j * values[1::2]
+    return scale, dict(zip(names, values))
+
+
+# Feedback network
+def fit_feedback(freq, admittance):
+    """Rf and Cf of Y = 1/Rf + j w Cf, from the lone network's AC run."""
+    band = (freq >= FIT_LOW) & (freq <= FIT_HIGH)
+    omega = 2 * math.pi * freq[band]
+    y = admittance[band]
+    conductance = np.mean(y.real)
+    capacitance = np.sum(y.imag * omega) / np.sum(omega ** 2)
+    if conductance <= 0 or capacitance <= 0:
+        raise ModelError(f"feedback network fit gives G = {conductance:.3g} S, C = {capacitance:.3g} F")
+    model = conductance + 1j * omega * capacitance
+    error = np.max(np.abs(model - y) / np.abs(y))
+    if error > 0.02:
+        raise ModelError(f"feedback network is not Rf || Cf within 2% (worst {100 * error:.2g}%)")
+    return Feedback(1 / conductance, capacitance)
+
+
+# OTA in its loop
+def least_squares(columns, target, weight):
+    """Real coefficients k with sum(k_i column_i) = target, relative to `weight`, on real and imaginary parts."""
+    matrix = np.column_stack(columns) / weight[:, None]
+    rhs = target / weight
+    stacked = np.vstack([matrix.real, matrix.imag])
+    stacked_rhs = np.concatenate([rhs.real, rhs.imag])
+    norms = np.linalg.norm(stacked, axis=0)
+    if np.any(norms == 0):
+        raise ModelError("a fit column is zero")
+    solution, *_ = np.linalg.lstsq(stacked / norms, stacked_rhs, rcond=None)
+    return solution / norms
+
+
+def fit_mixer(freq, runs):
+    """Half of the mixer from the current that does not enter the core: Ys x = i_source - i_core.
+
+    runs holds (voltages, current of the mixer's source into the half circuit).
+    """
+    band = (freq >= FIT_LOW) & (freq <= FIT_HIGH)
+    s = 2j * math.pi * freq[band]
+    x = np.concatenate([half["x"][band] for half, _ in runs])
+    taken = np.concatenate([source - half["icore"][band] for half, source in runs])
+    s_all = np.concatenate([s for _ in runs])
+    conductance, capacitance = least_squares([x, s_all * x], taken, np.abs(taken))
+    if conductance <= 0 or capacitance <= 0:
+        raise ModelError(f"mixer fit gives G = {conductance:.3g} S, C = {capacitance:.3g} F")
+    return tia.Mixer(1 / conductance, capacitance)
+
+
+def fit_ota(freq, runs, feedback):
+    """OTA elements from in-loop AC voltages of the half circuit.
+
+    runs holds (voltages, current into the output node) for each excitation:
+    one from the mixer and one into the outputs, so that the second stage's
+    gm6 and G2 are not seen only in their closed-loop ratio. Each node's
+    current balance is linear in its elements once the node voltages are known,
+    so every step is a linear least-squares fit over the band: the output node
+    gives gm6, G2, C2 and Cc, the Rc branch gives Rc Cc, the input node Cin and
+    Cx, and stage 1 gm1, G1 and C1.
+    """
+    band = (freq >= FIT_LOW) & (freq <= FIT_HIGH)
+    if band.sum() < 20:
+        raise ModelError(f"{band.sum()} AC points in the fit band, expected at least 20")
+    s = 2j * math.pi * freq[band]
+    yf = feedback.admittance(s)
+    nodes = []
+    for half, injected in runs:
+        x, v1, vz, vo, icore = (half[name][band] for name in ("x", "v1", "vz", "vo", "icore"))
+        nodes.append((x, v1, vz, vo, icore, injected + 0 * s))
+    s_all = np.concatenate([s for _ in runs])
+    yf_all = np.concatenate([yf for _ in runs])
+    x, v1, vz, vo, icore, injected = (np.concatenate(parts) for parts in zip(*nodes))
+
+    # output node
+    output_current = injected - yf_all * (vo - x)
+    gm6, g2, c2, cc = least_squares([v1, vo, s_all * vo, s_all * (vo - vz)], output_current, np.abs(output_current))
+
+    # Rc branch: vz - v1 = s Rc Cc (vo - vz)
+    (time_constant,) = least_squares([s_all * (vo - vz)], vz - v1, np.abs(vz - v1))
+    rc = time_constant / cc
+
+    # input node: gate current
+    gate = icore - yf_all * (x - vo)
+    cin, cx = least_squares([s_all * x, s_all * (x + v1)], gate, np.abs(gate))
+
+    # stage 1
+    known = s_all * cx * (x + v1) + (v1 - vz) / rc
+    gm1, g1, c1 = least_squares([x, -v1, -s_all * v1], known, np.abs(known))
+
+    ota = Ota(gm1=gm1, g1=g1, c1=c1, gm6=gm6, g2=g2, c2=c2, rc=rc, cc=cc, cin=cin, cx=cx)
+    for name in ("gm1", "g1", "gm6", "g2", "rc", "cc", "c1", "c2"):
+        if getattr(ota, name) <= 0:
+            raise ModelError(f"OTA fit gives {name} = {getattr(ota, name):.3g}, not positive")
+    return ota
+
+
+# Second stage
+def fit_stage(v1, vo, current, span_v1, span_vo, order=9):
+    """Odd two-variable polynomial of the second stage's half-circuit current from the DC sweep.
+
+    Returns its linear coefficients (gm6 and G2 at DC, for a check against the
+    AC fit) and the Stage of its terms of third order and above.
+    """
+    v1 = np.asarray(v1, float)
+    vo = np.asarray(vo, float)
+    current = np.asarray(current, float)
+    powers = [(i, n - i) for n in range(1, order + 1, 2) for i in range(n, -1, -1)]
+    if v1.size < 2 * len(powers):
+        raise ModelError(f"{v1.size} sweep points for {len(powers)} polynomial terms")
+    if np.ptp(v1) < span_v1 or np.ptp(vo) < span_vo:
+        raise ModelError("the second-stage sweep does not cover its spans")
+    matrix = np.column_stack([(v1 / span_v1) ** i * (vo / span_vo) ** j for i, j in powers])
+    solution, *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    residual = np.max(np.abs(current - matrix @ solution))
+    if residual > 1e-3 * np.max(np.abs(current)):
+        raise ModelError(f"second stage is not an odd polynomial of order {order} within 0.1% ({residual:.3g} A)")
+    terms = {p: k / (span_v1 ** p[0] * span_vo ** p[1]) for p, k in zip(powers, solution)}
+    linear = {p: k for p, k in terms.items() if sum(p) == 1}
+    return linear, Stage({p: k for p, k in terms.items() if sum(p) >= 3}, span_v1, span_vo)
+
+
+# Noise
+def fit_noise(core, freq, density):
+    """White current, white voltage and flicker corner of the input-referred density from .noise.
+
+    The density squared is linear in i_w**2, e_w**2 and e_w**2 f_c once the
+    input node's admittance is known, so one least-squares step gives all three.
+    """
+    freq = np.asarray(freq, float)
+    power = np.asarray(density, float) ** 2
+    if np.any(power <= 0):
+        raise ModelError("noise density is not positive")
+    admittance = np.abs(tia.input_admittance(core, freq)) ** 2
+    columns = np.column_stack([np.ones_like(freq), admittance, admittance / freq])
+    solution, *_ = np.linalg.lstsq(columns / power[:, None], np.ones_like(freq), rcond=None)
+    white_current, white_voltage, flicker = solution
+    if white_current <= 0 or white_voltage <= 0 or flicker < 0:
+        raise ModelError("noise fit gives a negative term")
+    error = np.max(np.abs(np.sqrt(columns @ solution / power) - 1))
+    if error > 0.02:
+        raise ModelError(f"input noise does not follow the model within 2% (worst {100 * error:.2g}%)")
+    return tia.Noise(math.sqrt(white_current), math.sqrt(white_voltage), flicker / white_voltage)
+
+
+# Wake step
+def wake_time_constant(time, value, release, stop):
+    """Settling time constant of a step: the slope of log |v - v_final| over its monotonic tail, from 10% of the step to 0.3%."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    tail = (time > release) & (time <= stop)
+    if tail.sum() < 50:
+        raise ModelError("the wake step has too few points after the release")
+    final = np.mean(value[time > stop - 0.1 * (stop - release)])
+    initial = value[time <= release][-1]
+    step = final - initial
+    if abs(step) < 1e-3:
+        raise ModelError(f"the wake step is only {step * 1e3:.3g} mV")
+    error = np.abs(value - final) / abs(step)
+
+    # the monotonic tail: samples outside 0.3% after the last one outside 10%
+    # and after the last crossing of the final value
+    after = np.nonzero(tail)[0]
+    unsettled = after[error[after] > 0.003]
+    if not unsettled.size or unsettled[-1] >= after[-10]:
+        raise ModelError("the wake step does not settle within 0.3% before the end of the run")
+    side = np.sign(value[unsettled] - final)
+    crossings = unsettled[1:][side[1:] != side[:-1]]
+    outside = after[error[after] >= 0.1]
+    first = max([after[0]] + [k + 1 for k in outside[-1:]] + [k for k in crossings[-1:]])
+    inside = unsettled[unsettled >= first]
+    if inside.size < 10:
+        raise ModelError("the wake step has too few points in its monotonic tail")
+    slope, _ = np.polyfit(time[inside], np.log(error[inside]), 1)
+    if slope >= 0:
+        raise ModelError("the wake step does not settle")
+    return -1 / slope

@@ -135,6 +135,9 @@ on the open list `signoff/pending`.
 | `make layout-rules` | the project's own LU.b and wide-line spacing checks on the drawn core |
 | `make sequencer-bench` | the sequencer's self-checking bench and reset test in Icarus, on the RTL and on the gate netlist (bench `sequencer` of `signoff/alma_tia.toml`) |
 | `make crossings` | the block benches at five crossings of the specification's ranges, outside CI; writes `doc/crossings.rst` |
+| `make model` | fits the behavioural model at the typical corner through `signoff sim` and prints its figures |
+| `make blockers` | the model fitted afresh at tt, a blocker swept from 2 to 50 MHz and in level beside the two-tone test, outside CI; writes `doc/blockers.rst` |
+| `make dynamic-range` | the model fitted afresh at every corner, its dynamic range in 2 MHz with its parts, outside CI; writes `doc/dynamic_range.rst` |
 | `make plots` | redraws the datasheet curves in `doc/` from the typical runs of `make` (needs matplotlib 3.11) |
 | `make test` | the same build with the flow, then pytest, the own layout checks, then `signoff run` on every configuration in `signoff/` with the ngspice CPU time of every bench run, then prints `signoff/pending` (this is what `.ci/run` calls) |
 
@@ -161,6 +164,7 @@ the reverse.
 | `rtl/` | the sequencer |
 | `flow/` | the sequencer's OpenROAD flow configuration and constraints, its run script, the CDL to SPICE step and the reader of its reports |
 | `sizing/` | the EKV device fit, its generated table and the Miller sizing procedure |
+| `model/` | the behavioural model, its command bench and its records; `doc/model.rst` explains the model and what sets IM3 |
 | `tb/` | ngspice benches, their shared parts, the measurement scripts and the crossing corners |
 | `signoff/` | the sign-off configurations (`alma_tia.toml` for the macro, `ota_cmfb.toml` for the drawn core), the copied limits and the open list |
 | `tests/` | pytest, its inputs in `tests/cases/` and the planted faults in `tests/faults/` |

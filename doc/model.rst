@@ -223,8 +223,10 @@ loop, and no more. It can't see:
 
 Results
 -------
-``signoff sim signoff/alma_tia.toml model --corner CORNER`` at each corner on
-commit 515420b with this work's changes (runs under ``build/scratch/model*``):
+``signoff sim signoff/alma_tia.toml model --corner CORNER`` at each corner,
+on the circuit of commit 515420b with the model's code of commit 1c1f342 (the
+CMFB's pair bodies were moved to VDD afterwards, in 898975c; the datasheet
+gives the model's figures of the sign-off run on the circuit as it ships):
 
 =================================  =======  =======  =======  =======
 figure                             tt       ss_cold  ss_hot   ff_hot

@@ -1,9 +1,9 @@
 Blocker record
 ==============
 
-Made by ``make blockers`` on commit 515420b with uncommitted changes, run 2026-12-25 16:46 UTC, from a fresh fit of the
+Made by ``make blockers`` on commit 4b3b470, run 2026-12-25 17:10 UTC, from a fresh fit of the
 model at tt (``build/records/blockers/spec/model/tt``). The fit's own two-tone check there
-gave -90.13 dBc against -90.44 dBc on transistors.
+gave -90.13 dBc against -90.89 dBc on transistors.
 
 The specification's two-tone test runs with one more tone, the blocker, at the
 mixer's output. The wanted tones are 1.0 and 1.2 MHz at 200 mV peak
@@ -47,13 +47,13 @@ In-band IM3 (dBc):
 ===  =====  =====  =====  =====  =======  =======  =======  =======  =======
 MHz  10 uA  14 uA  20 uA  28 uA  40 uA    56 uA    80 uA    113 uA   160 uA
 ===  =====  =====  =====  =====  =======  =======  =======  =======  =======
-2    -90.1  -89.9  -89.7  -88.9  outside  outside  outside  outside  outside
+2    -90.0  -89.9  -89.7  -88.9  outside  outside  outside  outside  outside
 2.5  -90.0  -89.9  -89.7  -89.1  outside  outside  outside  outside  outside
 4    -90.0  -89.9  -89.6  -89.1  outside  outside  outside  outside  outside
 5    -90.1  -90.0  -89.9  -89.5  outside  outside  outside  outside  outside
 7    -90.1  -90.0  -89.9  -89.7  outside  outside  outside  outside  outside
-10   -90.1  -90.1  -90.0  -89.9  -89.5    outside  outside  outside  outside
-14   -90.1  -90.1  -90.1  -90.0  -89.8    -89.4    outside  outside  outside
+10   -90.1  -90.1  -90.0  -89.9  -89.6    outside  outside  outside  outside
+14   -90.1  -90.1  -90.1  -90.0  -89.8    -89.5    outside  outside  outside
 20   -90.1  -90.1  -90.1  -90.1  -90.0    -89.8    -89.4    outside  outside
 30   -90.1  -90.1  -90.1  -90.1  -90.1    -90.0    -89.9    outside  outside
 40   -90.1  -90.1  -90.1  -90.1  -90.1    -90.1    -90.0    outside  outside

@@ -12,7 +12,7 @@ BENCHES := ac loop noise im3 offset recover wake model
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_bcs,ss_hot_bcs,ff_cold_wcs
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-rules layout-png sequencer flow sequencer-bench typical test pytest signoff plots crossings model blockers dynamic-range clean
+.PHONY: all netlists layout layout-rules layout-png sequencer flow sequencer-bench typical test pytest signoff plots results crossings model blockers dynamic-range clean
 
 all: netlists layout sequencer typical
 
@@ -92,6 +92,13 @@ blockers: netlists layout
 
 dynamic-range: netlists layout
 	$(PYTHON) model/records.py dynamic-range
+
+# results tables of the datasheet and the README from the last `make signoff`; RUN names that run
+results:
+	@test -n "$(RUN)" || { echo "results: give RUN, the run that made the values (e.g. a commit)"; exit 1; }
+	$(PYTHON) doc/results_table.py --run "$(RUN)" --rst doc/results.rst --readme README.md \
+		--values signoff/alma_tia.toml=build/signoff/alma_tia/spec/values.csv \
+		signoff/ota_cmfb.toml=build/signoff/ota_cmfb/spec/values.csv
 
 # datasheet curves from the typical runs of `make typical` (needs matplotlib)
 plots:

@@ -7,12 +7,6 @@ low-IF receiver on IHP SG13G2. It runs from one 1.08 to 1.32 V supply over -40
 to 85 C, draws about 2.4 mA when active and under 1 uA in power-down, and wakes
 in 0.8 us from the fall of PD to READY.
 
-The OTA and its CMFB amplifier are drawn, and every figure here simulates them
-from their extracted layout (capacitance only). The other leaves are
-schematics with estimated wire loads, and the sequencer runs as the kit's
-standard-cell transistors. The behavioural model that will carry the
-dynamic-range figure is not built yet.
-
 Operation
 ---------
 The amplifier is a fully differential two-stage Miller OTA with a PMOS input
@@ -93,17 +87,66 @@ while hold is high, preset is high only with hold, and READY rises within 48
 clocks and stops the clock. Such a start can skip part or all of the hold and
 the preset, so the output at that READY is not guaranteed.
 
-Performance
------------
-The results tables in the README give every row of the specification at the
-typical corner and at every corner, with the run that made each figure.
+Electrical characteristics
+--------------------------
+Every row of the specification is given below at each corner that it names,
+with its limit, followed by the project's own rows. The corners are tt (tt,
+1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives), ss_hot (ss, 1.08 V,
+85 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). A blank cell
+is a corner that the row does not name. The source column tells where each
+figure comes from:
 
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - meaning
+   * - extracted core
+     - transistor-level ngspice run in which the OTA and the CMFB amplifier
+       are their extracted layout (capacitance only) and the bias bank,
+       vcm_ref, the feedback network and the wake switches are schematics
+       with estimated wire loads; in the wake bench the sequencer is its
+       routed netlist in the kit's standard-cell transistors (signoff calls
+       such mixed runs "schematic")
+   * - extracted
+     - the drawn core ``ota_cmfb`` alone, extracted
+   * - model
+     - the behavioural model, fitted at that corner from block runs of the
+       extracted core that the model bench makes in the same run
+   * - RTL
+     - the sequencer's self-checking testbench and reset test in Icarus, on
+       the RTL and on the routed gate netlist
+   * - routed
+     - the sequencer after the kit's stock OpenROAD flow, timed at the slow
+       and fast Liberty corners with a 5% derate
+
+.. include:: results.rst
+
+The block benches were also run at five crossings of the specification's
+ranges (``make crossings``). Every row holds there, and the table with its run
+is the record Crossing runs.
+
+Curves
+------
 The curves below were drawn by ``doc/plots.py`` from ``signoff sim`` runs at tt
-of the ac and wake benches on commit a0d06a7, with the core extracted.
-Transimpedance is flat at 5.0 kOhm to about 8 MHz, where Cf takes over, and the
-input impedance is 134 Ohm at 5 MHz.
+of the ac, im3, noise and wake benches on commit 1c1f342 (source: extracted
+core). Transimpedance is flat at 5.0 kOhm to about 8 MHz, where Cf takes over,
+and the input impedance is 134 Ohm at 5 MHz.
 
 .. image:: impedance_tt.png
+
+With two tones of 200 mV each at 1.0 and 1.2 MHz the third-order products at
+0.8 and 1.4 MHz lie about 91 dB below the tones at tt. The spectrum is taken
+over 5 us, a whole number of periods of both tones.
+
+.. image:: im3_spectrum_tt.png
+
+The input-referred noise is 9.6 pA/rtHz at 1 MHz. It is an estimate from
+.noise, since ngspice has no periodic noise analysis, and the mixer's
+resistance is taken as noiseless. Below about 400 kHz the OTA's flicker noise
+takes over, seen through the input node's admittance.
+
+.. image:: noise_tt.png
 
 In the wake-up below PD falls at 300 ns, just after a clock edge, which is the
 slowest phase. The outputs are held at VSS until preset falls (about 550 ns),
@@ -114,14 +157,68 @@ release.
 
 .. image:: wake_tt.png
 
-Layout
-------
+Linearity, blockers and dynamic range
+-------------------------------------
+IM3 is set by the NMOS second stage, whose drain comes near its Vdsat at the
+output troughs of the two-tone test. The feedback resistors and capacitors,
+the compensation and the junctions change it by 0.1 dB or less, and the first
+stage and the common-mode path add products 15 to 30 dB lower. The
+behavioural model (notes Behavioural model) therefore keeps the second stage's
+fitted transfer inside the small-signal loop and divides its products by the
+loop gain at 0.8 and 1.4 MHz (25.6 dB at tt). It agrees with the transistor
+two-tone within the specification's 3 dB at every corner (results above).
+
+A blocker beside the two-tone test was swept from 2 to 50 MHz and in level
+with the model fitted at tt (``make blockers``, written to the Blocker record, which
+names its run). Within the swing that the model covers, a blocker moves the
+wanted tones' gain by less than 0.001 dB and the in-band IM3 by about 1 dB.
+Below 10 MHz a blocker of 40 uA or more (peak differential at the input)
+drives the output past that swing, towards M6's triode edge; above 10 MHz the
+falling loop gain lets the blocker reach the input pair first. Those points
+are outside the model and are marked so in the record.
+
+.. image:: blockers.png
+
+The dynamic range takes one tone against the output noise integrated from 0.1
+to 2.1 MHz, a 2 MHz channel clear of DC that holds both test tones and their
+products. The model's IM3 stays under -60 dBc up to the largest swing it
+covers (270 mV peak per tone) at every corner, so the tone is taken there and
+the figure is a lower bound: 68.4 dB at tt in the record of
+``make dynamic-range`` (the Dynamic-range record gives every corner with its
+parts), against the specification's 64 dB.
+
+.. image:: dynamic_range.png
+
+Sequencer
+---------
+The sequencer is ``rtl/seq.sv``, placed and routed by the kit's stock OpenROAD
+flow (``make flow``) on a die of 140 by 140 um, the least that the platform's
+power ring accepts around its 100 um core. It has 10 flops and about 50 cells
+in all (893 um2 of cells). CLK reaches one inverter, which feeds the clock
+gate, so in power-down the free-running clock toggles only those two cells.
+The routed block has no routing, antenna or KLayout DRC violation (the density
+rules are not run, because the block carries no metal fill). Its slack at the
+slow and fast corners is in the results above. The wake bench simulates the
+routed netlist itself, written by OpenROAD's write_cdl in the kit's cells.
+
+The testbench releases PD at 17 phases of the clock with pulses from 0.2 ns
+to 1.5 us, raises it again at every clock of a wake-up and after READY, and
+checks every output and the gated clock clock by clock. The reset test
+counts unknown outputs after PD from unknown flops, and starts every state of
+the ten flops with PD low to check the power-up bounds given under Ports.
+
+Layout and area
+---------------
 The OTA and the CMFB amplifier are drawn by one Magic script
-(``layout/ota_cmfb.tcl``) as two abutting cells, 110 by 129 um (14,200 um2)
+(``layout/ota_cmfb.tcl``) as two abutting cells, 110 by 129 um (14,201 um2)
 together. The input pair is common-centroid, ABBA over two rows with dummies,
 in one n-well tied to the tail; the second stage and the compensation are
 mirrored about the axis; the CMFB's pairs, degeneration and divider strings
-are mirrored too. The core has no DRC error in the kit's KLayout deck and
-matches its schematics in LVS.
+are mirrored too. The core has no DRC error in the kit's KLayout deck, matches
+its schematics in LVS and passes the project's own LU.b and wide-line spacing
+checks. The bias bank, vcm_ref, the feedback networks and the wake switches
+are not drawn, because only the OTA and its CMFB are laid out in this
+release, so the whole macro's area is not known. The drawn parts are the core
+(14,201 um2) and the routed sequencer block (19,600 um2 of die).
 
 .. image:: layout.png

@@ -57,7 +57,10 @@ def im3_spectrum_plot():
     freq = np.fft.rfftfreq(len(samples), grid[1] - grid[0])
     shown = freq <= 4e6
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.plot(freq[shown] / 1e6, 20 * np.log10(np.maximum(spectrum[shown], 1e-12) / 0.2))
+    # one line per 200 kHz bin, since a joined curve would hide the bins
+    level = 20 * np.log10(np.maximum(spectrum[shown], 1e-12) / 0.2)
+    axis.vlines(freq[shown] / 1e6, -140, level, linewidth=2)
+    axis.plot(freq[shown] / 1e6, level, "o", markersize=3)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dB relative to 200 mV")
     axis.set_ylim(-140, 10)

@@ -27,46 +27,18 @@ and a SystemVerilog wake-up sequencer placed and routed in the kit's standard ce
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone
-of commit aa74cc9 (`signoff run` on both configurations). The OTA and the CMFB
-amplifier are simulated from their extracted layout (capacitance only); the
-bias bank, vcm_ref, the feedback network and the wake switches are schematics
-with estimated wire loads, and the sequencer runs as the kit's standard-cell
-transistors. signoff tags such mixed runs "schematic". Nothing comes from a
-model yet. Blank cells are corners that the row does not name.
+The tables below come from the sign-off run named in their first line
+(`signoff run` on both configurations). The datasheet (`doc/datasheet.rst`)
+gives the same figures with the source of each: extracted core (OTA and CMFB
+amplifier from their extracted layout, the other leaves schematics with
+estimated wire loads, the sequencer as its routed netlist in the kit's
+standard-cell transistors), extracted (the drawn core alone), model (the
+behavioural model fitted at that corner in the same run), RTL (the sequencer's
+Icarus benches) or routed (the sequencer after the OpenROAD flow). Blank cells
+are corners that the row does not name.
 
-| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|---|
-| transimpedance at 1 MHz | 4.25 to 5.75 | kOhm | 5.007 | 5.440 | 5.501 | 4.532 | ac |
-| IM3, tones at 1.0 and 1.2 MHz, 200 mV each | at most -60 | dBc | -90.44 | -91.06 | -83.27 | -85.09 | im3 |
-| input impedance at 5 MHz | at most 250 | Ohm | 133.6 | 134.1 | 187.0 | 130.9 | ac |
-| input-referred noise at 1 MHz (.noise estimate) | at most 14 | pA/rtHz | 9.59 |  | 11.35 |  | noise |
-| release to output within 1%, worse start | at most 1000 | ns | 499.3 | 503.0 | 524.1 | 501.2 | wake |
-| release to READY, worst PD phase | at most 1000 | ns | 800.0 | 800.3 | 800.3 | 799.9 | wake |
-| active supply current | at most 3.2 | mA | 2.437 |  |  |  | wake |
-| power-down current | at most 2 | uA |  |  |  | 0.922 | wake |
-| dynamic range in 2 MHz (stretch, model) | at least 64 | dB | not built |  |  |  | model |
-| output offset sigma, 30 samples (stretch) | at most 10 | mV | 5.82 |  |  |  | offset |
-| differential loop phase margin | at least 45 | deg | 81.63 | 81.40 | 85.78 | 81.76 | loop |
-| common-mode loop phase margin | at least 45 | deg | 57.45 | 57.49 | 57.65 | 56.95 | loop |
-| release to every bias line within 1% | at most 400 | ns | 301.3 | 273.6 | 317.5 | 338.9 | wake |
-| function at tt, transimpedance after wake-up | 4.25 to 5.75 | kOhm | 5.006 |  |  |  | wake |
-| function at every corner | 4.25 to 5.75 | kOhm | 5.006 | 5.438 | 5.499 | 4.530 | wake |
-| model IM3 against transistors | at most 3 | dB | not built |  |  |  | model |
-| sequencer bench failures, unknown outputs | 0 | | not built |  |  |  | sequencer |
-| sequencer setup and hold slack, routing violations | at least 0, 0 | ns | not built |  |  |  | flow |
-
-The project's own rows, from the same run:
-
-| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|---|
-| READY after settling, worst PD phase | at least 100 | ns | 300.7 | 297.3 | 276.1 | 298.7 | wake |
-| release to READY with 10% margin | at most 900 | ns | 800.0 | 800.3 | 800.3 | 799.9 | wake |
-| CM phase margin with 10% margin | at least 50 | deg | 57.45 | 57.49 | 57.65 | 56.95 | loop |
-| CM sensing at full swing over rest | at least 0.8 | | 0.982 | 1.007 | 0.939 | 0.883 | im3 |
-| recovery from inputs and outputs forced to a rail | at most 1000 | ns | 117.7 | 192.4 | 161.0 | 92.8 | recover |
-| output common mode of each of 30 mismatch samples | 0.33 to 0.68 | V | 0.393 to 0.447 |  |  |  | offset |
-| core unity-gain frequency with its loads (`ota_cmfb`, extracted alone) | at least 100 | MHz | 136.6 |  | 103.3 | 134.0 | ota_fu |
+<!-- results start -->
+<!-- results end -->
 
 The drawn core `ota_cmfb` is 110 by 129 um (14,201 um2: the OTA 8,961 and the
 CMFB 5,164), with no DRC error in the kit's KLayout deck, an LVS match and no
@@ -90,10 +62,11 @@ bench simulates the routed netlist itself, written by OpenROAD's write_cdl on
 the kit's cells.
 
 The block benches were also run at five crossings of the specification's
-ranges, on the same circuit; `doc/crossings.rst` has the figures and the run.
-Every row held there except the project's own CM sensing row at ff, 1.08 V,
-85 C, which stands in `signoff/pending` with its figure. What is not built yet
-also stands there with its reason.
+ranges; `doc/crossings.rst` has the figures and the run, and every row held
+there. The behavioural model and what sets IM3 are described in
+`doc/model.rst`; its longer records are `doc/blockers.rst` and
+`doc/dynamic_range.rst`. What is not met or not built stands in
+`signoff/pending` with its reason.
 
 ## Ports
 
@@ -138,6 +111,7 @@ on the open list `signoff/pending`.
 | `make model` | fits the behavioural model at the typical corner through `signoff sim` and prints its figures |
 | `make blockers` | the model fitted afresh at tt, a blocker swept from 2 to 50 MHz and in level beside the two-tone test, outside CI; writes `doc/blockers.rst` |
 | `make dynamic-range` | the model fitted afresh at every corner, its dynamic range in 2 MHz with its parts, outside CI; writes `doc/dynamic_range.rst` |
+| `make results RUN=...` | writes the results tables of the datasheet (`doc/results.rst`) and of this README from the values of the last `make test` or `make signoff`, naming the run given |
 | `make plots` | redraws the datasheet curves in `doc/` from the typical runs of `make` (needs matplotlib 3.11) |
 | `make test` | the same build with the flow, then pytest, the own layout checks, then `signoff run` on every configuration in `signoff/` with the ngspice CPU time of every bench run, then prints `signoff/pending` (this is what `.ci/run` calls) |
 

@@ -251,6 +251,19 @@ with 20 mA. Slower clock edges (200 ps) or 10 Ohm switches each got past it in
 a 120 ns run. The bench switches are now 10 Ohm, as in the recover bench. The
 outputs then start at 0.98 V at ss_hot (VDD 1.08 V) and the whole bench runs.
 
+Wake bench crawling at ss_cold with the routed sequencer
+-------------------------------------------------------
+The first CI run with the routed sequencer netlist stopped the wake bench at
+ss_cold on its 60-minute limit, still in power-down at 77 ns of the first
+start. The routed netlist makes gated_clk in a NAND3 whose inputs are all low
+in power-down. The clock, through the inverter in front of it, pumps the inner
+node of the NMOS stack to -0.26 V, where the junctions start to conduct, and
+ngspice then took steps of about 2 ps. The deck now sets rshunt=1e12 (1 TOhm
+from every node to ground), which got a 150 ns run past that point in 22 s
+(scratch run of the same deck at ss_cold); the shunts draw about 1 nA from
+the supply, against the 2 uA power-down limit. Transient integration by
+trapezoids instead of gear did not get past 0.05 ns.
+
 Clock gate check missing for the stop flop
 ------------------------------------------
 The first constraints left the clock gate unchecked at its stop input, with no

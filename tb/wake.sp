@@ -57,7 +57,10 @@ xpresetr preset_ref vdd_ref vdd_ref vss sg13g2_inv_1
 xholdr hold_ref vdd_ref vdd_ref vss sg13g2_inv_1
 .endif
 
-.options method=gear reltol=1e-4
+* 1 TOhm from every node to ground. At ss_cold the inner node of the clock gate's NAND3
+* stack, left floating with every input low in power-down, is pumped to -0.26 V by the
+* clock and the step fell to 2 ps from 76 ns on; the shunts draw about 1 nA in all.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

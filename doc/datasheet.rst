@@ -4,7 +4,7 @@ ALMA-TIA datasheet
 ALMA-TIA turns the differential current of a current-driven passive mixer into
 a differential voltage with 5 kOhm of transimpedance, for the baseband of a
 low-IF receiver on IHP SG13G2. It runs from one 1.08 to 1.32 V supply over -40
-to 85 C, draws about 2.4 mA when active and under 1 uA in power-down, and wakes
+to 85 C, draws about 2.4 mA when active and at most 1.4 uA in power-down, and wakes
 in 0.8 us from the fall of PD to READY.
 
 Operation
@@ -196,6 +196,11 @@ flow (``make flow``) on a die of 140 by 140 um, the least that the platform's
 power ring accepts around its 100 um core. It has 10 flops and about 50 cells
 in all (893 um2 of cells). CLK reaches one inverter, which feeds the clock
 gate, so in power-down the free-running clock toggles only those two cells.
+They draw about 0.24 uA at 40 MHz: scratch runs of the wake bench at tt gave
+0.27 uA in power-down with this netlist (commit 51e8778) against 0.03 uA with
+the earlier netlist, whose OR gate took clk directly. That is most of the rise
+of the power-down current at ff_hot from 0.92 uA (sign-off run on aa74cc9) to
+1.33 uA (results above), still under the 2 uA limit.
 The routed block has no routing, antenna or KLayout DRC violation (the density
 rules are not run, because the block carries no metal fill). Its slack at the
 slow and fast corners is in the results above. The wake bench simulates the

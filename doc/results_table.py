@@ -20,7 +20,7 @@ LABELS = {
     "wake_ready": "release to READY, worst PD phase",
     "supply_active": "active supply current",
     "supply_powerdown": "power-down current, clock running",
-    "dynamic_range": "dynamic range in 2 MHz (stretch)",
+    "dynamic_range": "dynamic range in 2 MHz, a lower bound (stretch)",
     "output_offset": "output offset sigma, 30 samples (stretch)",
     "dm_phase_margin": "differential loop phase margin",
     "cm_phase_margin": "common-mode loop phase margin",
@@ -58,14 +58,18 @@ class ResultsError(Exception):
 
 
 def load_config(path):
-    """Rows of a configuration and of every file it includes."""
+    """Rows of a configuration and of every file it includes, each with the corners it is judged at."""
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
     rows = []
     include = config.get("include")
     if include:
         rows += load_config(include)
-    rows += config.get("spec", [])
+    rows += [dict(row) for row in config.get("spec", [])]
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    for row in rows:
+        if corners and "corners" not in row:
+            row["corners"] = corners
     return rows
 
 

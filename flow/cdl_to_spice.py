@@ -79,15 +79,21 @@ def convert(cdl_text, kit):
     return body
 
 
-def check_listed_cells(masters, config_path):
-    """The configuration's kit cells are exactly the netlist's and the bench drivers."""
+def listed_cell_differences(masters, config_path):
+    """Kit cells that the configuration should list and does not, and those it lists without use."""
     with open(config_path, "rb") as handle:
         config = tomllib.load(handle)
     listed = {cell["name"] for cell in config.get("cell", []) if cell.get("schematic") == ""}
     wanted = set(masters) | BENCH_DRIVERS
-    if listed != wanted:
+    return sorted(wanted - listed), sorted(listed - wanted)
+
+
+def check_listed_cells(masters, config_path):
+    """The configuration's kit cells are exactly the netlist's and the bench drivers."""
+    missing, unused = listed_cell_differences(masters, config_path)
+    if missing or unused:
         raise NetlistError(f"kit cells of {config_path} differ from the netlist's and the drivers': "
-                           f"list {sorted(wanted - listed)}, drop {sorted(listed - wanted)}")
+                           f"list {missing}, drop {unused}")
 
 
 def main(argv=None):

@@ -8,7 +8,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,8 +22,6 @@ GATES = FLOW / "results" / "ihp-sg13g2" / "seq" / "base" / "6_final.v"
 SPICE = ROOT / "build" / "netlist" / "seq.spice"
 CONFIG = ROOT / "signoff" / "alma_tia.toml"
 TOPS = {"seq_tb": ("trials", "checks", "failures"), "seq_reset_tb": ("checks", "failures", "unknown_outputs")}
-# Bench drivers of tb/wake.sp, from the kit as well
-DRIVER_CELLS = {"sg13g2_buf_1", "sg13g2_inv_1"}
 
 
 class BenchError(Exception):
@@ -91,14 +88,13 @@ def cell_mismatches(spice, netlist, config):
     """The kit cells of the configuration must be exactly those of the gate netlist and the bench drivers, and
     signoff must supply each with the kit's pins. Each miss is one failed check."""
     used = used_cells(Path(spice).read_text())
-    wanted = used | DRIVER_CELLS
-    entries = tomllib.loads(Path(config).read_text()).get("cell", [])
-    listed = {entry["name"] for entry in entries if entry.get("schematic") == "" and entry["name"].startswith("sg13g2_")}
+    wanted = used | cdl_to_spice.BENCH_DRIVERS
+    missing, unused = cdl_to_spice.listed_cell_differences(used, config)
     kit_spice = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
     kit = cdl_to_spice.kit_pins(kit_spice / "sg13g2_stdcell.spice")
     given = cdl_to_spice.kit_pins(netlist)
-    misses = [f"{name} is used but not a kit cell of {Path(config).name}" for name in sorted(wanted - listed)]
-    misses += [f"{name} is a kit cell of {Path(config).name} but unused" for name in sorted(listed - wanted)]
+    misses = [f"{name} is used but not a kit cell of {Path(config).name}" for name in missing]
+    misses += [f"{name} is a kit cell of {Path(config).name} but unused" for name in unused]
     misses += [f"{name} has pins {given.get(name)} in {netlist}, {kit.get(name)} in the kit"
                for name in sorted(wanted) if given.get(name) != kit.get(name)]
     return misses

@@ -154,7 +154,7 @@ def figures(core, op, linear, zt_error, transistor, tau):
     a3 = sum(k * slope ** i for (i, j), k in core.stage.terms.items() if i + j == 3)
     loop = {f: abs(tia.loop_gain(core, [f])[0]) for f in (0.8e6, 1.0e6, 1.2e6, 1.4e6)}
     sweep = np.logspace(3, 9, 601)
-    crossover, margin = tia.phase_margin(sweep, tia.loop_gain(core, sweep))
+    crossover, margin = measure.phase_margin(sweep, tia.loop_gain(core, sweep))
     ota_poles = tia.ota_poles(core)
     closed = tia.closed_loop_poles(core)
     dr, level, limited, noise = dynamic_range(core)

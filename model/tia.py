@@ -237,24 +237,6 @@ def closed_loop(ideal, loop):
     return np.asarray(ideal, complex) * loop / (1 + loop)
 
 
-def phase_margin(freq, loop):
-    """Crossover frequency and phase margin of a return ratio T, interpolated in log |T|."""
-    freq = np.asarray(freq, float)
-    loop = np.asarray(loop, complex)
-    magnitude = np.abs(loop)
-    if magnitude[0] <= 1:
-        raise ModelError(f"loop gain is {magnitude[0]:.3g} at {freq[0]:.3g} Hz, below 1 from the start")
-    below = np.nonzero(magnitude < 1)[0]
-    if not below.size:
-        raise ModelError(f"loop gain stays above 1 up to {freq[-1]:.3g} Hz")
-    k = below[0]
-    phase = np.unwrap(np.angle(loop))
-    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
-    log_fc = math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1]))
-    phase_fc = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-    return math.exp(log_fc), 180 + math.degrees(phase_fc)
-
-
 # Products of a memoryless nonlinearity
 def common_base(freqs):
     """Largest frequency (a whole number of Hz) of which every tone is a multiple."""

@@ -47,7 +47,7 @@ def test_single_pole_margin_and_closed_loop_by_hand():
     core = single_pole_core()
     pole = 1e-5 / (2 * math.pi * 1e-12)
     freq = np.logspace(3, 10, 1401)
-    crossover, margin = tia.phase_margin(freq, tia.loop_gain(core, freq))
+    crossover, margin = measure.phase_margin(freq, tia.loop_gain(core, freq))
     # |T| = 1 at f = pole sqrt(250^2 - 1), where the one pole has turned 89.77 deg
     assert crossover == pytest.approx(pole * math.sqrt(250 ** 2 - 1), rel=0.01)
     assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(250 ** 2 - 1))), abs=0.05)
@@ -66,8 +66,8 @@ def test_single_pole_margin_and_closed_loop_by_hand():
 
 def test_phase_margin_rejects_a_loop_without_crossing():
     freq = np.logspace(3, 6, 301)
-    with pytest.raises(tia.ModelError, match="stays above 1"):
-        tia.phase_margin(freq, 1e4 / (1 + 1j * freq / 1e9))
+    with pytest.raises(measure.MeasureError, match="stays above 1"):
+        measure.phase_margin(freq, 1e4 / (1 + 1j * freq / 1e9))
 
 
 # Third order

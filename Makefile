@@ -60,7 +60,7 @@ typical: netlists layout sequencer
 		signoff sim signoff/alma_tia.toml $$bench --corner tt || exit 1; \
 	done
 
-test: netlists layout sequencer pytest layout-rules flow signoff
+test: netlists layout sequencer pytest layout-rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

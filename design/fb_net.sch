@@ -136,7 +136,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -110 2 1 {name=M1 l=0.13u w=120u ng=24 m=1 m
 C {lab_pin.sym} 1060 -110 0 0 {name=l4 lab=step1}
 C {lab_pin.sym} 1140 -110 0 1 {name=l5 lab=vss}
 T {switch at the input end, 120u:
-16 ohm tt, 58 ohm ss_cold (2%)} 1115 -190 0 0 0.2 0.2 {}
+16 ohm tt, 58 ohm ss_cold, 2% of a unit} 1115 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 30 2 1 {name=R2 w=2e-6 l=19.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {Rf unit as R1, so the
 steps come from matched units} 1115 75 0 0 0.2 0.2 {}

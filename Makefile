@@ -8,7 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := ota cmfb bias_bank vcm_ref fb_net wake_sw
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := ac loop noise im3 offset recover wake model
+BENCHES := ac loop noise im3 offset recover wake model gain_change
+STEP_BENCHES := ac loop noise im3
+JOBS ?= $(shell nproc)
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_bcs,ss_hot_bcs,ff_cold_wcs
 PYTHON ?= python3
 
@@ -54,11 +56,10 @@ build/netlist/seq.spice: rtl/seq.sv flow/run_flow.sh flow/config.mk flow/constra
 sequencer-bench: sequencer
 	$(PYTHON) tb/sequencer.py --netlist $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-# one run of every bench at the typical corner, then the table
+# Every bench once at the typical corner, side by side; the rows set at other GAIN steps
+# run there too. The wake bench is the longest and sets the time.
 typical: netlists layout sequencer
-	@for bench in $(BENCHES); do \
-		signoff sim signoff/alma_tia.toml $$bench --corner tt || exit 1; \
-	done
+	signoff sim signoff/alma_tia.toml $(BENCHES) --corner tt -j $(JOBS) --out build/typical
 
 test: netlists layout sequencer pytest layout-rules signoff
 
@@ -74,12 +75,17 @@ signoff:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# block benches at the crossings of the specification's ranges, outside CI; misses are
-# recorded in the table too, then fail the target
+# Block benches at the crossings of the specification's ranges, outside CI; misses are
+# recorded in the table, then fail the target. The step run's own status is left out,
+# because it also judges the GAIN 00 rows at the other steps.
 crossings: netlists layout sequencer
 	@status=0; signoff sim tb/crossings.toml ac loop noise im3 recover --corner $(CROSSINGS) -j 4 \
 		--out build/crossings || status=1; \
-	$(PYTHON) tb/crossings_table.py build/crossings/spec/values.csv > doc/crossings.rst || exit 1; \
+	signoff sim tb/crossings.toml $(STEP_BENCHES) --corner $(CROSSINGS) --at gain=1,2,3 -j 4 \
+		--out build/crossings-steps > build/crossings-steps.log 2>&1; \
+	$(PYTHON) tb/crossings_table.py build/crossings/spec/values.csv build/crossings-steps/spec/values.csv \
+		> doc/crossings.rst || exit 1; \
+	if grep -q "(missed)\|not run" doc/crossings.rst; then status=1; fi; \
 	cat doc/crossings.rst; exit $$status
 
 # the behavioural model: one fit at tt and its figures

@@ -1,4 +1,4 @@
-"""Datasheet curves from one typical-corner run of the ac, im3, noise and wake benches."""
+"""Datasheet curves from the typical-corner runs of `make typical`."""
 
 import sys
 from pathlib import Path
@@ -13,12 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 import measure  # noqa: E402
 import post_wake  # noqa: E402
 
-RUNS = Path("build/signoff")
+RUNS = Path("build/typical/spec")
 OUT = Path(__file__).resolve().parent
 
 
 def transimpedance_plot():
-    freq, zt, _, zin = measure.read_columns(RUNS / "alma_tia.sim.ac/spec/ac/tt/ac_curves.txt", 4)
+    freq, zt, _, zin = measure.read_columns(RUNS / "ac/tt/ac_curves.txt", 4)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.loglog(freq, zt, label="transimpedance")
     axis.loglog(freq, zin, label="input impedance")
@@ -33,8 +33,40 @@ def transimpedance_plot():
     figure.savefig(OUT / "impedance_tt.png")
 
 
+def steps_plot():
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for gain in range(4):
+        run = RUNS / ("ac/tt" if gain == 0 else f"ac/tt_gain_{gain}")
+        freq, zt, _, _ = measure.read_columns(run / "ac_curves.txt", 4)
+        axis.loglog(freq, zt, label=f"GAIN {gain:02b}")
+    axis.axvline(1e6, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("transimpedance (Ohm)")
+    axis.set_title("Transimpedance at the four steps, tt, core extracted")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "steps_tt.png")
+
+
+def gain_change_plot():
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for direction, label in (("up", "00 to 11"), ("down", "11 to 00")):
+        time, out_diff, _, out_cm = measure.read_columns(RUNS / f"gain_change/tt/gain_{direction}.txt", 4)
+        axis.plot(time * 1e9, out_diff, label=f"OUTP - OUTN, {label}")
+        axis.plot(time * 1e9, out_cm, linestyle="--", label=f"common mode, {label}")
+    axis.axvline(100, color="grey", linewidth=0.5)
+    axis.set_xlabel("time (ns), step lines move at 100 ns")
+    axis.set_ylabel("V")
+    axis.set_title("GAIN change with 40 uA in, tt, core extracted")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "gain_change_tt.png")
+
+
 def wake_plot():
-    time, wave = post_wake.load(RUNS / "alma_tia.sim.wake/spec/wake/tt/wake_first.txt")
+    time, wave = post_wake.load(RUNS / "wake/tt/wake_first.txt")
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(time * 1e9, wave["out_diff"], label="OUTP - OUTN")
     axis.plot(time * 1e9, wave["out_cm"], label="output common mode")
@@ -50,7 +82,7 @@ def wake_plot():
 
 
 def im3_spectrum_plot():
-    time, value = measure.read_columns(RUNS / "alma_tia.sim.im3/spec/im3/tt/im3.txt", 2)
+    time, value = measure.read_columns(RUNS / "im3/tt/im3.txt", 2)
     # 5 us holds whole periods of both tones, so a rectangular window leaks nothing
     grid, samples = measure.uniform(time, value, 2e-6, 7e-6, 8192)
     spectrum = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
@@ -71,7 +103,7 @@ def im3_spectrum_plot():
 
 
 def noise_plot():
-    freq, current, _, voltage = measure.read_columns(RUNS / "alma_tia.sim.noise/spec/noise/tt/noise_curves.txt", 4)
+    freq, current, _, voltage = measure.read_columns(RUNS / "noise/tt/noise_curves.txt", 4)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.loglog(freq, current * 1e12, label="input-referred (pA/rtHz)")
     axis.loglog(freq, voltage * 1e9, label="differential output (nV/rtHz)")
@@ -86,6 +118,8 @@ def noise_plot():
 
 if __name__ == "__main__":
     transimpedance_plot()
+    steps_plot()
+    gain_change_plot()
     wake_plot()
     im3_spectrum_plot()
     noise_plot()

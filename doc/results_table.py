@@ -41,7 +41,29 @@ LABELS = {
     "output_cm_mismatch": "output common mode of 30 mismatch samples",
     "model_loop_gain_upper_product": "model loop gain at 1.4 MHz, the upper IM3 product",
     "unity_gain_frequency": "core unity-gain frequency with its loads",
+    "gain_step_accuracy": "step from GAIN 00 less 6.02 dB a step, GAIN 01 to 11",
+    "input_impedance_steps": "input impedance at 5 MHz, GAIN 01 to 11",
+    "dm_phase_margin_steps": "differential loop phase margin, every GAIN step",
+    "cm_phase_margin_steps": "common-mode loop phase margin, GAIN 01 to 11",
+    "im3_steps": "IM3 at 200 mV a tone, GAIN 01 to 11",
+    "noise_step1": "input-referred noise at 1 MHz, GAIN 01",
+    "noise_step2": "input-referred noise at 1 MHz, GAIN 10",
+    "noise_step3": "input-referred noise at 1 MHz, GAIN 11",
+    "gain_change_settle": "GAIN change 00 to 11 and back to output within 1%",
 }
+
+# the step table: figure, bench, unit, and the corners it is run at
+STEP_FIGURES = [
+    ("transimpedance at 1 MHz", "ac", "zt_kohm", "kOhm", CORNERS),
+    ("step from GAIN 00", "ac", "step_db", "dB", CORNERS),
+    ("input impedance at 5 MHz", "ac", "zin_ohm", "Ohm", CORNERS),
+    ("differential phase margin", "loop", "dm_pm_deg", "deg", CORNERS),
+    ("common-mode phase margin", "loop", "cm_pm_deg", "deg", CORNERS),
+    ("IM3 at 200 mV a tone", "im3", "im3_dbc", "dBc", CORNERS),
+    ("input-referred noise at 1 MHz", "noise", "in_parthz", "pA/rtHz", ("tt", "ss_hot")),
+]
+STEPS = range(4)
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 # where each figure comes from, by bench
 SOURCES = {
@@ -140,16 +162,16 @@ def table(rows, values, missing):
 HEADER = ["row", "limit", "unit", *CORNERS, "source", "bench"]
 
 
-def markdown(lines):
-    out = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+def markdown(lines, header=HEADER):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     out += ["| " + " | ".join(line) + " |" for line in lines]
     return "\n".join(out)
 
 
-def restructured(lines):
+def restructured(lines, header=HEADER):
     def quoted(cells):
         return ", ".join('"' + cell.replace('"', '""') + '"' for cell in cells)
-    out = [".. csv-table::", "   :header: " + quoted(HEADER), ""]
+    out = [".. csv-table::", "   :header: " + quoted(header), ""]
     out += ["   " + quoted(line) for line in lines]
     return "\n".join(out)
 
@@ -165,12 +187,57 @@ def replace_between(path, text, start, end):
         handle.write(head + start + "\n" + text + "\n" + end + tail)
 
 
+def bench_figures(folder, bench, corner, gain):
+    """Every "name = number" line that one run of a bench printed, deck and post script."""
+    # a row's own steps name the run folder CORNER_gain_K, a sweep of `signoff sim --at` CORNER_gain_K.0
+    names = [corner] if gain == 0 else [f"{corner}_gain_{gain}", f"{corner}_gain_{gain}.0"]
+    runs = [os.path.join(folder, bench, name) for name in names if os.path.isdir(os.path.join(folder, bench, name))]
+    if len(runs) > 1:
+        raise ResultsError(f"two runs of {bench} at {corner}, GAIN {gain:02b} in {folder}")
+    run = runs[0] if runs else os.path.join(folder, bench, names[0])
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = os.path.join(run, log)
+        if os.path.exists(path):
+            with open(path, errors="replace") as handle:
+                for name, value in FIGURE_LINE.findall(handle.read()):
+                    try:
+                        figures[name] = float(value)
+                    except ValueError:
+                        raise ResultsError(f"{path}: {name} = {value!r} is no number") from None
+    if not figures:
+        raise ResultsError(f"no run of {bench} at {corner}, GAIN {gain:02b} in {folder}")
+    return figures
+
+
+def steps_table(folder):
+    """One line for each figure and GAIN step, a cell for each corner, from the run folders of signoff run."""
+    lines = []
+    for label, bench, name, unit, corners in STEP_FIGURES:
+        for gain in STEPS:
+            cells = []
+            for corner in CORNERS:
+                if corner not in corners:
+                    cells.append("")
+                    continue
+                figures = bench_figures(folder, bench, corner, gain)
+                if name not in figures:
+                    raise ResultsError(f"{bench} at {corner}, GAIN {gain:02b} printed no {name}")
+                cells.append(number(figures[name]))
+            lines.append([label, f"{gain:02b}", unit, *cells])
+    return lines
+
+
+STEP_HEADER = ["figure", "GAIN", "unit", *CORNERS]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="the run that made the values, e.g. a commit")
     parser.add_argument("--values", nargs="+", required=True, help="CONFIG=VALUES.csv pairs")
     parser.add_argument("--readme", help="README to update between its results markers")
     parser.add_argument("--rst", help="reST file to write")
+    parser.add_argument("--steps", help="spec folder of the alma_tia run, for the table of GAIN steps")
     args = parser.parse_args(argv)
 
     specification, project = [], []
@@ -199,11 +266,18 @@ def main(argv=None):
         text = (f"{note}\n\n{markdown(tables['specification'])}\n\n"
                 f"The project's own rows, from the same run:\n\n{markdown(tables['project'])}")
         replace_between(args.readme, text, "<!-- results start -->", "<!-- results end -->")
+    if args.steps:
+        steps = steps_table(args.steps)
+        if args.readme:
+            replace_between(args.readme, f"{note}\n\n{markdown(steps, STEP_HEADER)}",
+                            "<!-- steps start -->", "<!-- steps end -->")
     if args.rst:
         with open(args.rst, "w") as handle:
             handle.write(f".. {note}\n\nSpecification rows\n~~~~~~~~~~~~~~~~~~\n\n"
                          f"{restructured(tables['specification'])}\n\n"
                          f"Project rows\n~~~~~~~~~~~~\n\n{restructured(tables['project'])}\n")
+            if args.steps:
+                handle.write(f"\nGAIN steps\n~~~~~~~~~~\n\n{restructured(steps, STEP_HEADER)}\n")
 
 
 if __name__ == "__main__":

@@ -35,13 +35,19 @@ def limits():
     return rows
 
 
-def read_values(path):
+def read_values(path, rows):
+    """Figures by (row, GAIN step) and crossing. A run at a step counts only for the rows set at that step."""
     values = {}
     with open(path, newline="") as stream:
         for record in csv.DictReader(stream):
-            if record["where"] not in CROSSINGS:
+            corner, _, setting = record["where"].partition(" gain=")
+            if corner not in CROSSINGS:
                 raise SystemExit(f"crossings_table: {path}: {record['where']} is not a crossing")
-            values.setdefault(record["row"], {})[record["where"]] = (float(record["value"]), record["netlist"])
+            gain = int(float(setting)) if setting else 0
+            steps = rows[record["row"]].get("at", {}).get("gain", [0])
+            if gain not in (steps if isinstance(steps, list) else [steps]):
+                continue
+            values.setdefault((record["row"], gain), {})[corner] = (float(record["value"]), record["netlist"])
     if not values:
         raise SystemExit(f"crossings_table: {path} holds no figures")
     return values
@@ -72,6 +78,7 @@ def table(values, rows, commit, drawn):
         "",
         "The block benches ac, loop, noise, im3 and recover were run once at the crossings",
         "of the specification's ranges with `make crossings` on commit " + commit + ",",
+        "and ac, loop, noise and im3 again at GAIN 01, 10 and 11 for the step rows,",
         f"{source} (signoff tags the run {', '.join(netlists)}).",
         "This file is written by ``tb/crossings_table.py`` from that run; a figure",
         "outside its limit is marked missed. The four sign-off corners are not",
@@ -84,9 +91,9 @@ def table(values, rows, commit, drawn):
         "     - limit",
     ]
     lines += [f"     - {name} ({label})" for name, label in CROSSINGS.items()]
-    for name, figures in values.items():
+    for (name, gain), figures in values.items():
         row = rows[name]
-        lines.append(f"   * - {name}")
+        lines.append(f"   * - {name}" + (f", GAIN {gain:02b}" if "at" in row else ""))
         lines.append(f"     - {bound(row)} {row.get('unit', '')}".rstrip())
         for corner in CROSSINGS:
             if corner not in figures:
@@ -98,11 +105,15 @@ def table(values, rows, commit, drawn):
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: crossings_table.py VALUES_CSV")
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: crossings_table.py VALUES_CSV [VALUES_CSV ...]")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
-    sys.stdout.write(table(read_values(sys.argv[1]), limits(), commit, drawn_cells()))
+    rows = limits()
+    values = {}
+    for path in sys.argv[1:]:
+        values.update(read_values(path, rows))
+    sys.stdout.write(table(values, rows, commit, drawn_cells()))
 
 
 if __name__ == "__main__":

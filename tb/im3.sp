@@ -3,11 +3,11 @@ ALMA-TIA im3 bench: two tones at 1.0 and 1.2 MHz, 200 mV peak differential each
 .include parts/mixer_bias.spice
 .include parts/nodeset_core.spice
 
-xdut vdd vss inp inn outp outn ibias pd_a preset hold tia_core
+.param gain=0
+.include parts/gain.spice
+.include parts/controls.spice
 
-xpd pd_a vdd vdd vss sg13g2_inv_1
-xpreset preset vdd vdd vss sg13g2_inv_1
-xhold hold vdd vdd vss sg13g2_inv_1
+xdut vdd vss inp inn outp outn ibias pd_a preset hold step1 step2 step3 tia_core
 
 .param tone_low=1u tone_high=1u swing=0
 itonelow mixn mixp dc 0 ac 1 sin(0 {tone_low} 1meg)
@@ -19,7 +19,7 @@ icmp vss outp dc 0 ac 0
 icmn vss outn dc 0 ac 0
 
 * outputs held apart by the swing current
-.nodeset v(outp)={(nscold ? 0.395 : vdd/3)+swing*2500} v(outn)={(nscold ? 0.395 : vdd/3)-swing*2500}
+.nodeset v(outp)={(nscold ? 0.395 : vdd/3)+swing*2500/pow(2, gain)} v(outn)={(nscold ? 0.395 : vdd/3)-swing*2500/pow(2, gain)}
 
 .options method=gear reltol=1e-4
 

@@ -7,13 +7,13 @@ xbias vdd vss ibias pd_a pbias nbias bias_bank
 xvcm vdd vss pd_a vcm_source vcm_ref
 xota vdd vss inp inn drivep driven pbias nbias cmc ota
 xcmfb vdd vss outp outn vcm pbias cmc cmfb
-xfbp outp inn vss fb_net
-xfbn outn inp vss fb_net
+xfbp outp inn vss step1 step2 step3 fb_net
+xfbn outn inp vss step1 step2 step3 fb_net
 xwake vdd vss outp outn cmc hold preset wake_sw
 
-xpd pd_a vdd vdd vss sg13g2_inv_1
-xpreset preset vdd vdd vss sg13g2_inv_1
-xhold hold vdd vdd vss sg13g2_inv_1
+.param gain=0
+.include parts/gain.spice
+.include parts/controls.spice
 
 * The output impedance of a Miller OTA falls to about 1/gm6 above a few MHz,
 * where its load is only a few hundred ohms, so one voltage source at the

@@ -3,17 +3,17 @@ ALMA-TIA noise bench: input-referred noise current at 1 MHz
 .include parts/mixer_bias.spice
 .include parts/nodeset_core.spice
 
-xdut vdd vss inp inn outp outn ibias pd_a preset hold tia_core
+.param gain=0
+.include parts/gain.spice
+.include parts/controls.spice
 
-xpd pd_a vdd vdd vss sg13g2_inv_1
-xpreset preset vdd vdd vss sg13g2_inv_1
-xhold hold vdd vdd vss sg13g2_inv_1
+xdut vdd vss inp inn outp outn ibias pd_a preset hold step1 step2 step3 tia_core
 
 iin mixn mixp dc 0 ac 1
 
 * a lone feedback network, to show that rppd makes thermal noise here
 icheck 0 rcheck dc 1u ac 1
-xcheck rcheck vss vss fb_net
+xcheck rcheck vss vss vss vss vss fb_net
 btemp celsius 0 v=temper
 
 .control

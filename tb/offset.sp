@@ -3,11 +3,11 @@ ALMA-TIA offset bench: differential output with no input current, one mismatch s
 .include parts/mixer_bias.spice
 .include parts/nodeset_core.spice
 
-xdut vdd vss inp inn outp outn ibias pd_a preset hold tia_core
+.param gain=0
+.include parts/gain.spice
+.include parts/controls.spice
 
-xpd pd_a vdd vdd vss sg13g2_inv_1
-xpreset preset vdd vdd vss sg13g2_inv_1
-xhold hold vdd vdd vss sg13g2_inv_1
+xdut vdd vss inp inn outp outn ibias pd_a preset hold step1 step2 step3 tia_core
 
 .control
 set num_threads=1

@@ -20,8 +20,8 @@ xgout ibias gref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 * whose far end is held at the input common mode for AC.
 cloadp outp vss 2p
 cloadn outn vss 2p
-xfbp outp farn vss fb_net
-xfbn outn farp vss fb_net
+xfbp outp farn vss vss vss vss fb_net
+xfbn outn farp vss vss vss vss fb_net
 rmixp farp quiet 500 noisy=0
 rmixn farn quiet 500 noisy=0
 cmixp farp vss 20p

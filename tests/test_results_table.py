@@ -47,3 +47,50 @@ def test_bad_values_fail(case):
 def test_row_without_label_fails():
     with pytest.raises(results_table.ResultsError):
         results_table.table([{"name": "nolabel", "figure": "ac.x", "max": 1}], {}, {})
+
+
+def write_runs(folder, skip=None):
+    """Runs of every step bench at every corner; each figure encodes its corner and step."""
+    for _, bench, name, _, corners in results_table.STEP_FIGURES:
+        for gain in results_table.STEPS:
+            for number, corner in enumerate(corners):
+                run = folder / bench / (corner if gain == 0 else f"{corner}_gain_{gain}")
+                if (bench, corner, gain) == skip:
+                    continue
+                run.mkdir(parents=True, exist_ok=True)
+                log = "post.log" if bench in ("loop", "im3") else "run.log"
+                with open(run / log, "a") as handle:
+                    handle.write(f"{name} = {10 * gain + number + 0.5}\nNote: not a figure\n")
+
+
+def test_steps_table_puts_each_run_in_its_cell(tmp_path):
+    write_runs(tmp_path)
+    lines = {(line[0], line[1]): line for line in results_table.steps_table(str(tmp_path))}
+    assert lines[("transimpedance at 1 MHz", "00")][3:] == ["0.5", "1.5", "2.5", "3.5"]
+    assert lines[("differential phase margin", "11")][3:] == ["30.5", "31.5", "32.5", "33.5"]
+    # noise is run at tt and ss_hot only
+    assert lines[("input-referred noise at 1 MHz", "10")][3:] == ["20.5", "", "21.5", ""]
+
+
+def test_steps_table_fails_on_a_missing_run(tmp_path):
+    write_runs(tmp_path, skip=("im3", "ss_cold", 2))
+    with pytest.raises(results_table.ResultsError, match="im3 at ss_cold, GAIN 10"):
+        results_table.steps_table(str(tmp_path))
+
+
+def test_steps_table_fails_on_a_garbled_figure(tmp_path):
+    write_runs(tmp_path)
+    with open(tmp_path / "ac" / "tt_gain_3" / "run.log", "a") as handle:
+        handle.write("zt_kohm = nan-ish\n")
+    with pytest.raises(results_table.ResultsError, match="no number"):
+        results_table.steps_table(str(tmp_path))
+
+
+def test_steps_table_takes_a_sweep_of_signoff_sim(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "ac" / "tt_gain_2").rename(tmp_path / "ac" / "tt_gain_2.0")
+    lines = {(line[0], line[1]): line for line in results_table.steps_table(str(tmp_path))}
+    assert lines[("transimpedance at 1 MHz", "10")][3] == "20.5"
+    (tmp_path / "ac" / "tt_gain_2").mkdir()
+    with pytest.raises(results_table.ResultsError, match="two runs"):
+        results_table.steps_table(str(tmp_path))

@@ -2,7 +2,8 @@ ALMA-TIA datasheet
 ==================
 
 ALMA-TIA turns the differential current of a current-driven passive mixer into
-a differential voltage with 5 kOhm of transimpedance, for the baseband of a
+a differential voltage with 5 kOhm of transimpedance, selectable down to
+0.625 kOhm in 6 dB steps, for the baseband of a
 low-IF receiver on IHP SG13G2. It runs from one 1.08 to 1.32 V supply over -40
 to 85 C, draws about 2.4 mA when active and at most 1.4 uA in power-down, and wakes
 in 0.8 us from the fall of PD to READY.
@@ -15,6 +16,17 @@ parallel with Cf = 8 pF on each side. The inputs sit at the output common mode,
 VDD/3, which leaves the input pair its tail headroom at 1.08 V. A
 differential-difference amplifier senses OUTP and OUTN against VDD/3 and sets
 the CMFB share of the first-stage loads.
+
+GAIN[1:0] sets the transimpedance in four steps of 6 dB. Each feedback
+network holds the fixed Rf and Cf and, in parallel with them, seven more Rf
+units equal to the fixed one, each with its own NMOS switch at the input
+(virtual-ground) end, where the signal is smallest. GAIN 01 switches in one
+unit, 10 three and 11 all seven, so Rf is 2.56 kOhm, 1.28 kOhm, 640 Ohm and
+320 Ohm. Every unit's switch has the same Ron against the same resistor, so
+the steps come from matched units and a switch's spread over the corners
+shifts every branch alike. At 11 a further Cf is switched in as well, because
+with Rf at 320 Ohm the feedback factor at the loop's crossover rises and the
+phase margin would fall to about 46 deg with the fast passives.
 
 Two PMOS clamps run from the input pair's tail to both first-stage outputs,
 with their gates on the PMOS bias line. They are off in normal operation and
@@ -72,6 +84,10 @@ Ports
    * - CLK
      - digital in
      - 40 MHz, free-running, also during power-down
+   * - GAIN0, GAIN1
+     - digital in
+     - GAIN[1:0], the transimpedance step (table below); static, set before
+       PD falls or changed while active
    * - PD
      - digital in
      - power-down, high is off, asynchronous

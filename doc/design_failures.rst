@@ -342,3 +342,27 @@ With the planted bias fault at ss_cold, the stage-1 span of the second-stage
 sweep came out such that ngspice's rounding of the step left the last point
 out (40 by 41 points), and the bench stopped on the short file, as it should.
 Each sweep now ends half a step past its span.
+
+Output common mode low during the hold, overshoot at its release
+----------------------------------------------------------------
+The wake waveform at tt shows the output common mode at 0.32 V for the last
+part of the hold, then 0.49 V and 374 mV differential 5 ns after the hold ends,
+against 0.42 V and 202 mV settled. During the hold the outputs are shorted
+but the 40 uA input still flows, split between the mixer's 1 kOhm and the
+path through both Rf and the short, so INP - INN sits at about 31 mV. With
+the differential loop broken by the short, the OTA takes this open loop: the
+first stage goes to one side (its outputs at 0.06 and 0.36 V), one M6 is off
+and the other sinks both M7 currents, which sets the shorted outputs at
+0.32 V. The CMFB cannot lift them, since it acts through the first stage that
+is already at its limit. When the short opens, the first stage's full drive
+throws the outputs apart at once, and they come back from above.
+
+This does not cost settling margin. We ran the wake bench's first start with
+a scratch copy of tia_core that also shorted INP and INN while hold is high
+(an 80/0.13 um NMOS, like the output short). The common mode then stayed at
+0.42 V and nothing overshot, but the output took 107 ns after the hold ended
+to settle within 1% at tt and 136 ns at ss_hot, against 48.6 and 73.8 ns as
+built (the same bench on the circuit of commit 4cc4bd6). A start from zero
+differential must slew and settle linearly, with Rf Cf = 20 ns as its time
+constant, while the overdriven first stage starts the output near its final
+value. The circuit is left as it is.

@@ -3,25 +3,26 @@
 ALMA-TIA is a power-gated baseband transimpedance amplifier hard macro for a
 low-IF receiver on IHP SG13G2, built from sg13_lv devices only. It follows a
 current-driven passive mixer, turns the mixer's differential current into a
-differential voltage with 5 kOhm of gain, and wakes from power-down in under
-1 us. The core is a fully differential two-stage Miller OTA with resistive
-feedback, a differential-difference CMFB, a bias bank with power-down switches
-and a SystemVerilog wake-up sequencer placed and routed in the kit's standard cells.
+differential voltage with 5 kOhm of gain, selectable down to 0.625 kOhm in
+6 dB steps by GAIN[1:0], and wakes from power-down in under 1 us. The core is
+a fully differential two-stage Miller OTA with resistive feedback, a
+differential-difference CMFB, a bias bank with power-down switches and a
+SystemVerilog wake-up sequencer placed and routed in the kit's standard cells.
 
 ```
-              IBIAS (10 uA in)    CLK (40 MHz)     PD
-                  |                   |             |
-   +--------------v-------------------v-------------v-----------------+
+              IBIAS (10 uA in)    CLK (40 MHz)     PD    GAIN[1:0]
+                  |                   |             |        |
+   +--------------v-------------------v-------------v--------v--------+
    |  bias_bank <--- pd_a ------  seq (SystemVerilog, kit cells) -----+--> READY
-   |   | pbias nbias                 | preset, hold                   |
+   |   | pbias nbias                 | preset, hold, step1..step3     |
    |   |                             v                                |
    |   |   vcm_ref (VDD/3) ---> cmfb (DDA) <--- OUTP, OUTN            |
    |   |                          | cmc            wake_sw: short     |
    |   v                          v                OUTP-OUTN, preset  |
-   |          +-------------- fb_net (Rf || Cf) ---------------+      |
+   |          +---- fb_net (Rf || Cf, switched branches) ------+      |
    |  INP ----+---> ota: PMOS pair, NMOS CS, Rc + Cc ---> OUTN +      |
    |  INN ----+---> (fully differential two-stage Miller)--> OUTP     |
-   |          +-------------- fb_net (Rf || Cf) ---------------+      |
+   |          +---- fb_net (Rf || Cf, switched branches) ------+      |
    +------------------------------------------------------------------+
 ```
 
@@ -78,6 +79,16 @@ The project's own rows, from the same run:
 | core unity-gain frequency with its loads | at least 100 | MHz | 136.6 |  | 103.2 | 133.9 | extracted | ota_fu |
 <!-- results end -->
 
+### GAIN steps
+
+GAIN[1:0] switches further Rf branches, and at 11 a further Cf, in parallel
+with each side's fixed feedback network. The table gives the short benches at
+every step and corner from the same run (extracted core); the dynamic range at
+each step is in `doc/dynamic_range.rst`.
+
+<!-- steps start -->
+<!-- steps end -->
+
 The drawn core `ota_cmfb` is 110 by 129 um (14,201 um2: the OTA 8,961 and the
 CMFB 5,164), with no DRC error in the kit's KLayout deck, an LVS match and no
 violation of the project's own LU.b and wide-line spacing checks
@@ -117,6 +128,7 @@ caught.
 | OUTP, OUTN | analog out | differential voltage, common mode VDD/3, 2 pF load each |
 | IBIAS | analog in | 10 uA sourced into the macro; the pin is parked at VDD in power-down |
 | CLK | digital in | 40 MHz, free-running, also during power-down |
+| GAIN0, GAIN1 | digital in | GAIN[1:0], the transimpedance step: 00 5.0 kOhm, 01 2.5 kOhm, 10 1.25 kOhm, 11 0.625 kOhm; static, set before PD falls or changed while active |
 | PD | digital in | power-down, high is off, asynchronous; high while VDD rises, or pulsed high once VDD is in range, for the full wake-up; must never be tied low |
 | READY | digital out | high once the output is valid |
 

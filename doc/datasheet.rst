@@ -142,6 +142,65 @@ The block benches were also run at five crossings of the specification's
 ranges (``make crossings``). Every row holds there, and the table with its run
 is the record Crossing runs.
 
+GAIN steps
+----------
+The step is static: it is set before PD falls or changed while the macro is
+active. The table of GAIN steps in the results above gives the short benches
+(ac, loop, noise, im3) at every step and corner from the sign-off run, with
+the core extracted. The noise limit at step k is 14 x 2^(k/2) pA/rtHz, so the
+dynamic range grows as the gain falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - GAIN
+     - Zt
+     - Rf a side
+     - Cf a side
+     - feedback pole
+   * - 00
+     - 5.0 kOhm
+     - 2.56 kOhm
+     - 8 pF
+     - 7.8 MHz
+   * - 01
+     - 2.5 kOhm
+     - 1.28 kOhm
+     - 8 pF
+     - 15.5 MHz
+   * - 10
+     - 1.25 kOhm
+     - 640 Ohm
+     - 8 pF
+     - 31 MHz
+   * - 11
+     - 0.625 kOhm
+     - 320 Ohm
+     - 16 pF
+     - 31 MHz
+
+.. image:: steps_tt.png
+
+READY after a step change
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The sequencer samples GAIN on its gated clock. A change while the macro is
+active restarts the clock if it had stopped after READY. The next clock edge
+samples GAIN, and the edge after it moves the step lines, clears READY and
+sets the READY count back to where the hold ended, so READY rises again
+14 clocks (350 ns) after the step lines move, 375 to 400 ns after the change
+at 40 MHz. A change during the hold is applied at once and the running count
+goes on. A GAIN pulse that no clock edge samples changes nothing; one that is
+sampled is applied for a clock and then undone, and READY counts from the
+second move. The clock stops again after READY.
+
+The gain-change bench drives the step lines of the core directly, with 40 uA
+in, from 00 to 11 and back. The output is within 1% of its new value at most
+300 ns after the step lines move (row gain_change_settle), which leaves READY
+at least 50 ns after it. At tt the step down to 11 settles in 33 ns and the
+step up to 00 in 108 ns, the time constant of Rf Cf at 00.
+
+.. image:: gain_change_tt.png
+
 Curves
 ------
 The curves below were drawn by ``doc/plots.py`` from ``signoff sim`` runs at tt

@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 SUBCKT_NAME = "seq"
-SUBCKT_PINS = ["VDD", "VSS", "CLK", "PD", "PD_A", "PRESET", "HOLD", "READY"]
+SUBCKT_PINS = ["VDD", "VSS", "CLK", "PD", "GAIN0", "GAIN1", "PD_A", "PRESET", "HOLD", "READY", "STEP1", "STEP2", "STEP3"]
 BENCH_DRIVERS = {"sg13g2_buf_1", "sg13g2_inv_1"}
 
 

@@ -7,6 +7,12 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
+# Step lines
+# Each drives the gates of its GAIN switches in both feedback networks. They are static between
+# GAIN changes and READY waits READY_DELAY clocks after they move, so they get a load and no
+# output delay. The load is a placeholder until the switches are drawn.
+set_load 1.5 [get_ports {step1 step2 step3}]
+
 # Synchronous outputs
 # READY is sampled by the user's logic on clk, and PRESET and HOLD drive the core's switches in
 # step with it, so all three get a fifth of the period and must never change before the edge.
@@ -21,6 +27,13 @@ set_output_delay -clock clk -min 0.0 [get_ports {preset hold ready}]
 # check inferred there is false too. The false path keeps a later input delay from timing PD
 # against clk.
 set_false_path -from [get_ports pd] -to [get_clocks clk]
+
+# Asynchronous GAIN
+# GAIN is a static control with no relation to clk. It reaches the flops at two places, both
+# built for an input that changes at any time. It is sampled by gain_sample, whose output the
+# step lines take only a clock later, and it clears the steady flops, whose release near an edge
+# reaches the clock gate only through the second of them. Neither is a timing path.
+set_false_path -from [get_ports {gain0 gain1}]
 
 # PD_A is PD passed straight to the core's power switches. It must follow well within the first
 # synchroniser clock.

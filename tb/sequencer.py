@@ -2,6 +2,7 @@
 """Sequencer benches in Icarus, on the RTL and on the gate netlist, with their figures for signoff."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import shutil
@@ -21,7 +22,10 @@ FLOW_RTL = FLOW / "seq.sv"
 GATES = FLOW / "results" / "ihp-sg13g2" / "seq" / "base" / "6_final.v"
 SPICE = ROOT / "build" / "netlist" / "seq.spice"
 CONFIG = ROOT / "signoff" / "alma_tia.toml"
-TOPS = {"seq_tb": ("trials", "checks", "failures"), "seq_reset_tb": ("checks", "failures", "unknown_outputs")}
+TOPS = {"seq_tb": ("trials", "changes", "checks", "failures"), "seq_reset_tb": ("checks", "failures", "unknown_outputs")}
+
+# Icarus runs at once; the power-up test from every flop state takes most of the time
+JOBS = 2
 
 
 class BenchError(Exception):
@@ -113,10 +117,14 @@ def write_flop_include(gates, path):
     return len(flops)
 
 
-def simulate(out, variant, top, sources, defines=()):
+def compile_bench(out, variant, top, sources, defines=()):
     binary = out / f"{variant}_{top}.vvp"
     run(["iverilog", "-g2012", "-s", top, "-I", str(out), *(f"-D{name}" for name in defines), "-o", str(binary),
          str(BENCH), *map(str, sources)], out / f"{variant}_{top}_compile.log")
+    return binary
+
+
+def simulate(out, variant, top, binary):
     return parse_log(run(["vvp", "-n", str(binary)], out / f"{variant}_{top}.log"), top)
 
 
@@ -141,16 +149,20 @@ def main():
         flops = write_flop_include(GATES, out / "seq_gate_flops.svh")
         print(f"gate netlist: {flops} flops, cells checked against {args.netlist}")
 
-        results = []
+        runs = []
         for variant, sources, defines in (("rtl", [RTL], ()), ("gates", [GATES, *kit_verilog()], ("GATES",))):
             for top in TOPS:
-                summary = simulate(out, variant, top, sources, defines)
-                results.append(summary)
-                counts = ", ".join(f"{value} {name.replace('_', ' ')}" for name, value in summary.items())
-                print(f"{variant} {top}: {counts}")
-                for line in (out / f"{variant}_{top}.log").read_text().splitlines():
-                    if line.startswith("NOTE "):
-                        print(f"{variant} {top}: {line[5:]}")
+                runs.append((variant, top, compile_bench(out, variant, top, sources, defines)))
+        with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+            futures = [pool.submit(simulate, out, *run_args) for run_args in runs]
+            results = [future.result() for future in futures]
+
+        for (variant, top, _), summary in zip(runs, results):
+            counts = ", ".join(f"{value} {name.replace('_', ' ')}" for name, value in summary.items())
+            print(f"{variant} {top}: {counts}")
+            for line in (out / f"{variant}_{top}.log").read_text().splitlines():
+                if line.startswith("NOTE "):
+                    print(f"{variant} {top}: {line[5:]}")
     except (BenchError, cdl_to_spice.NetlistError, OSError) as error:
         print(f"sequencer: {error}", file=sys.stderr)
         return 1

@@ -49,7 +49,7 @@ def test_swapped_supplies_fail():
 
 
 def test_a_missing_port_fails():
-    text = CDL.replace("preset ready VDD VSS\n", "preset VDD VSS\n")
+    text = CDL.replace("preset ready step1", "preset step1")
     with pytest.raises(cdl_to_spice.NetlistError, match="are not"):
         cdl_to_spice.convert(text, KIT)
 
@@ -62,7 +62,7 @@ def test_the_subcircuit_takes_the_macro_pin_order(tmp_path):
     kit.write_text("".join(f".subckt {name} {' '.join(pins)}\n.ends\n" for name, pins in KIT.items()))
     assert cdl_to_spice.main([str(cdl), str(spice), "--kit", str(kit)]) == 0
     lines = spice.read_text().splitlines()
-    assert lines[1] == ".subckt seq VDD VSS CLK PD PD_A PRESET HOLD READY"
+    assert lines[1] == ".subckt seq VDD VSS CLK PD GAIN0 GAIN1 PD_A PRESET HOLD READY STEP1 STEP2 STEP3"
     assert lines[-1] == ".ends seq"
 
 

@@ -17,7 +17,7 @@ def log(name):
 def test_summary_of_failing_bench():
     summary = sequencer.parse_log(log("sequencer_failures.log"), "seq_tb")
     # the count is the bench's own, not the number of FAIL lines it printed
-    assert summary == {"trials": 2176, "checks": 594645, "failures": 7}
+    assert summary == {"trials": 3323, "changes": 2048, "checks": 1962760, "failures": 61144}
 
 
 def test_summary_of_reset_test():
@@ -32,6 +32,8 @@ def test_summary_of_reset_test():
     ("sequencer_stray_line.log", "seq_tb", "unparsed line 1"),
     ("sequencer_garbled.log", "seq_tb", "unparsed line 1"),
     ("sequencer_missing_figure.log", "seq_reset_tb", "expected"),
+    # a log of the bench before GAIN, which counted no changes
+    ("sequencer_no_changes.log", "seq_tb", "expected"),
     ("sequencer_no_checks.log", "seq_tb", "no check"),
     ("sequencer_failures.log", "seq_reset_tb", "another bench"),
 ])

@@ -4,7 +4,7 @@ ALMA-TIA datasheet
 ALMA-TIA turns the differential current of a current-driven passive mixer into
 a differential voltage with 5 kOhm of transimpedance, for the baseband of a
 low-IF receiver on IHP SG13G2. It runs from one 1.08 to 1.32 V supply over -40
-to 85 C, draws about 2.4 mA when active and at most 1.4 uA in power-down, and wakes
+to 85 C, draws about 2.4 mA when active and at most 1.5 uA in power-down, and wakes
 in 0.8 us from the fall of PD to READY.
 
 Operation
@@ -83,9 +83,35 @@ For the full wake-up, PD must be high while VDD rises or be pulsed high once
 VDD is in range, and it must never be tied low. PD is the sequencer's only
 reset. If VDD rises with PD low, the flops come up in any state, and from the
 first CLK edge on the sequencer is at a point of its own sequence: READY is low
-while hold is high, preset is high only with hold, and READY rises within 48
-clocks and stops the clock. Such a start can skip part or all of the hold and
-the preset, so the output at that READY is not guaranteed.
+while hold is high, preset is high only with hold, the step lines follow GAIN
+from the second edge, and READY rises within 48 clocks and stops the clock.
+Such a start can skip part or all of the hold and the preset, so the output at
+that READY is not guaranteed.
+
+GAIN is asynchronous and needs no setup or hold time. The sequencer samples it
+on CLK and moves the step lines one clock later, and a change while the macro
+is active clears READY and raises it again once the output has had time to
+settle to the new step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - rising edges of CLK
+     - at 40 MHz
+   * - step lines move, READY falls
+     - second edge after the GAIN change
+     - 25 to 50 ns after the change
+   * - READY rises again
+     - 14 edges after the step lines moved
+     - 375 to 400 ns after the change
+
+A change during the hold moves the step lines only, and one after the hold
+delays READY to 14 edges after the step lines moved. A GAIN pulse that no
+CLK edge samples changes nothing, and one that is sampled moves the step lines
+for one clock and back, with READY counted from the second move. GAIN must not
+glitch for less than a flop's reset pulse width (0.17 ns at the slow corner),
+as with any asynchronous clear.
 
 Electrical characteristics
 --------------------------
@@ -193,24 +219,30 @@ Sequencer
 ---------
 The sequencer is ``rtl/seq.sv``, placed and routed by the kit's stock OpenROAD
 flow (``make flow``) on a die of 140 by 140 um, the least that the platform's
-power ring accepts around its 100 um core. It has 10 flops and about 50 cells
-in all (893 um2 of cells). CLK reaches one inverter, which feeds the clock
-gate, so in power-down the free-running clock toggles only those two cells.
-They draw about 0.24 uA at 40 MHz: scratch runs of the wake bench at tt gave
-0.27 uA in power-down with this netlist (commit 51e8778) against 0.03 uA with
-the earlier netlist, whose OR gate took clk directly. That is most of the rise
-of the power-down current at ff_hot from 0.92 uA (sign-off run on aa74cc9) to
-1.33 uA (results above), still under the 2 uA limit.
+power ring accepts around its 100 um core. It has 17 flops and 93 cells in all
+(1,635 um2 of cells). Five flops sample GAIN and hold the step lines, and two
+more, cleared by any difference between GAIN and the step lines, keep the gated
+clock running until they have matched for two edges. A GAIN pulse can therefore
+only let the clock gate's stop input fall, and never gives the flops a clock
+edge between those of CLK. CLK reaches one NOR2 of the clock gate, whose other
+input is PD, so in power-down its output stays low and the free-running clock
+toggles that cell's input only. ``signoff sim`` runs of the wake bench on this
+netlist gave 0.03 uA in power-down at tt, against 0.27 uA with the earlier
+netlist (commit 51e8778), where CLK drove an inverter in front of the gate, and
+1.43 uA at ff_hot against 1.33 uA in the results above, a rise that we put down
+to the leakage of the seven added flops and the step-line buffers.
 The routed block has no routing, antenna or KLayout DRC violation (the density
 rules are not run, because the block carries no metal fill). Its slack at the
 slow and fast corners is in the results above. The wake bench simulates the
 routed netlist itself, written by OpenROAD's write_cdl in the kit's cells.
 
 The testbench releases PD at 17 phases of the clock with pulses from 0.2 ns
-to 1.5 us, raises it again at every clock of a wake-up and after READY, and
-checks every output and the gated clock clock by clock. The reset test
-counts unknown outputs after PD from unknown flops, and starts every state of
-the ten flops with PD low to check the power-up bounds given under Ports.
+to 1.5 us, raises it again at every clock of a wake-up and after READY,
+changes GAIN at every clock of a wake-up, in all twelve directions after READY
+and in pulses from 0.2 to 40 ns, and checks every output, the step lines and
+the gated clock clock by clock. The reset test counts unknown outputs after PD
+from unknown flops, and starts every state of the 17 flops with PD low to
+check the power-up bounds given under Ports.
 
 Layout and area
 ---------------

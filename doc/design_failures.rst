@@ -342,3 +342,31 @@ With the planted bias fault at ss_cold, the stage-1 span of the second-stage
 sweep came out such that ngspice's rounding of the step left the last point
 out (40 by 41 points), and the bench stopped on the short file, as it should.
 Each sweep now ends half a step past its span.
+
+Step3 load over the largest buffer's limit
+------------------------------------------
+The first flow run with the step lines loaded ended with one max-capacitance
+violation. We had set 2.5 pF on step3 (the 2.0 pF of the switch gates and
+wires of both feedback networks at tt, plus a quarter), and the buf_8 that the
+flow put on the port may drive 2.40 pF at the slow corner (slack -0.10 pF).
+The load is on the port itself, so repair cannot split it. The loads are now
+the figures at the ff corner, the largest (0.42, 0.81 and 2.09 pF in an
+ngspice AC run of both networks with the line high), plus a tenth: 0.5, 0.9 and
+2.3 pF. The flow then has no violation and 0.096 pF of capacitance slack.
+
+GAIN changed on a clock edge by the sequencer bench
+---------------------------------------------------
+The first gate-level run of the extended bench gave 5170 failures where the
+RTL gave none, all in the GAIN pulses during a count. There the bench waited
+for the model's READY, which rises on a clock edge, and changed GAIN at once,
+on that edge. Icarus ordered the change before the edge in one netlist and
+after it in the other. That change now comes 7 ns after the edge, and the
+bench counts a failure for any GAIN change on a rising edge of CLK.
+
+Logic fault patch stale after the GAIN change
+---------------------------------------------
+``tests/faults/seq_hold_one_late.patch`` quoted the count increment as its
+context, and that line changed with GAIN, so ``git apply`` refused the patch
+and the sign-off fault check would have stopped on it. The patch is remade
+against the new ``rtl/seq.sv``, and still fails the sequencer bench (5006
+failures in the RTL run of ``seq_tb``).

@@ -10,8 +10,12 @@ set_load 0.01 [all_outputs]
 # Step lines
 # Each drives the gates of its GAIN switches in both feedback networks. They are static between
 # GAIN changes and READY waits READY_DELAY clocks after they move, so they get a load and no
-# output delay. The load is a placeholder until the switches are drawn.
-set_load 1.5 [get_ports {step1 step2 step3}]
+# output delay. The loads are the switch gates and wires of both fb_net instances with the line
+# high at the ff corner, the largest (0.42, 0.81 and 2.09 pF in an ngspice AC run), with a tenth
+# added. The step3 load is close to the 2.4 pF that the largest buffer the flow places may drive.
+set_load 0.5 [get_ports step1]
+set_load 0.9 [get_ports step2]
+set_load 2.3 [get_ports step3]
 
 # Synchronous outputs
 # READY is sampled by the user's logic on clk, and PRESET and HOLD drive the core's switches in

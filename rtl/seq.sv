@@ -1,12 +1,11 @@
 // Wake-up sequencer and gain-step register of the ALMA-TIA macro.
-// PD resets every flop, so in power-down pd_a, preset and hold are high and ready and the step
-// lines are low. After PD falls, two flops synchronise the release, a counter holds hold high for
-// 16 clocks (preset for the first 6) and raises ready READY_DELAY clocks after hold falls, while
-// GAIN is sampled on every gated clock and drives the step lines one clock later. Once ready is
-// high the clock stops, and any GAIN change restarts it, so a new step is applied, clears ready and
-// starts the READY count again. With no power-on reset, the flops also clear ready while hold is
-// high and preset while hold is low, so any state that they come up in with PD low joins the
-// sequence at the first clock edge.
+// PD resets every flop, and after it falls two flops synchronise the release, a counter holds
+// hold high for 16 clocks (preset for the first 6) and raises ready READY_DELAY clocks after hold
+// falls. GAIN is sampled on every gated clock edge and drives the thermometer step lines from the
+// next, and a step applied after the hold clears ready and starts its count again. The clock
+// stops once ready is high and restarts at any GAIN change, and with no power-on reset the flops
+// also clear ready while hold is high and preset while hold is low, so any state that they come
+// up in with PD low joins the sequence at the first clock edge.
 
 module seq #(
   parameter int READY_DELAY = 14
@@ -49,11 +48,10 @@ module seq #(
 
   // Clock gate
   // Only this OR input sees the free-running clock. Stop rises only with PD, which resets every
-  // flop, or just after a rising edge of the gated clock while clk is still high, because its
-  // other inputs are flops of that clock. A GAIN change can only make it fall, at any time, so
-  // every rising edge of gated_clk is one of clk. A fall just before clk rises leaves gated_clk a
-  // short low pulse, which is harmless because the clock stops only with every flop but the GAIN
-  // sample at its next value (apply is in stop for flops that came up with a step pending).
+  // flop, or just after a gated edge while clk is still high, so every rising edge of gated_clk
+  // is one of clk. A GAIN change can only make stop fall, and a fall just before clk rises leaves
+  // gated_clk a short low pulse. That pulse is harmless because the clock stops only with every
+  // flop but the GAIN sample at its next value, which is why apply is in stop too.
   assign stop = pd | (ready & ~hold & ~preset & steady[1] & ~apply);
   assign gated_clk = clk | stop;
 

@@ -286,6 +286,10 @@ module seq_tb;
   longint change_gaps[] = '{5_000, 24_000, 26_000, 50_000, 75_000, 12 * PERIOD_PS, 13 * PERIOD_PS,
                             14 * PERIOD_PS, 15 * PERIOD_PS, 16 * PERIOD_PS, 17 * PERIOD_PS};
 
+  // Changes pending when PD rises, and the phases of its fall 3 ns later
+  logic [3:0] pending_changes[] = '{4'b00_11, 4'b11_01};
+  longint pending_phases[] = '{12_000, 24_000};
+
   // GAIN pulses away from 01 and back: widths (ps) and start phases, none ending on an edge
   longint gain_pulse_widths[] = '{200, 1_000, 5_000, 12_000, 12_600, 20_000, 24_900, 25_100, 40_000};
   longint gain_pulse_phases[] = '{1, 3_000, 12_600, 15_000, 19_000, 24_700};
@@ -344,6 +348,20 @@ module seq_tb;
         #(change_gaps[g] * 1ps);
         set_gain(change[1:0]);
       end
+
+    // PD raised while a change is taken or counted
+    for (int clock = 0; clock < 4; clock++)
+      foreach (pending_phases[p])
+        foreach (pending_changes[c]) begin
+          logic [3:0] change;
+          change = pending_changes[c];
+          await_stopped();
+          pulse(2 * PERIOD_PS, 9_000, (READY_EDGE + 3) * PERIOD_PS, change[3:2]);
+          wait (model_ready[0]);
+          after_edge(2 * PERIOD_PS + 6_000);
+          set_gain(change[1:0]);
+          pulse(3_000, pending_phases[p], `NOW_PS - release_ps + clock * PERIOD_PS, change[1:0]);
+        end
 
     // GAIN pulses shorter and longer than a clock, with the clock stopped and during a count
     foreach (gain_pulse_phases[p]) begin

@@ -153,9 +153,12 @@ def main():
         for variant, sources, defines in (("rtl", [RTL], ()), ("gates", [GATES, *kit_verilog()], ("GATES",))):
             for top in TOPS:
                 runs.append((variant, top, compile_bench(out, variant, top, sources, defines)))
+        # Longest first: the power-up test on the gates, then on the RTL
         with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-            futures = [pool.submit(simulate, out, *run_args) for run_args in runs]
-            results = [future.result() for future in futures]
+            futures = {run_args: pool.submit(simulate, out, *run_args)
+                       for run_args in sorted(runs, key=lambda run_args: (run_args[1] != "seq_reset_tb",
+                                                                          run_args[0] != "gates"))}
+            results = [futures[run_args].result() for run_args in runs]
 
         for (variant, top, _), summary in zip(runs, results):
             counts = ", ".join(f"{value} {name.replace('_', ' ')}" for name, value in summary.items())

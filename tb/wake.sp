@@ -13,14 +13,17 @@ ALMA-TIA wake bench: whole macro with its sequencer, from power-down to a tone a
 * macro, its supply and IBIAS currents sensed at the pins
 vmacro vdd vdd_macro 0
 vibias ibias ibias_pin 0
-xdut vdd_macro vss inp inn outp outn ibias_pin clk pd ready alma_tia
+xdut vdd_macro vss inp inn outp outn ibias_pin clk pd gain0 gain1 ready alma_tia
 
-* clock and power-down drivers, kit buffers on their own supply
+* clock, power-down and GAIN drivers, kit buffers on their own supply, with GAIN held at 00
 vdrv vdd_drv 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 24.5n 100p 100p 12.4n 25n)
 vpower pd_source 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+vgain gain_source 0 0
 xclockdrv clk clock_source vdd_drv vss sg13g2_buf_1
 xpowerdrv pd pd_source vdd_drv vss sg13g2_buf_1
+xgain0drv gain0 gain_source vdd_drv vss sg13g2_buf_1
+xgain1drv gain1 gain_source vdd_drv vss sg13g2_buf_1
 creadyload ready vss 5f
 
 * input: 40 uA DC and the tone
@@ -51,10 +54,14 @@ cmixnr mixn_ref vss 20p
 cloadpr outp_ref vss 2p
 cloadnr outn_ref vss 2p
 idcr mixn_ref mixp_ref dc 40u
-xref vdd_ref vss mixp_ref mixn_ref outp_ref outn_ref ibias_ref pd_ref preset_ref hold_ref tia_core
+xref vdd_ref vss mixp_ref mixn_ref outp_ref outn_ref ibias_ref pd_ref preset_ref hold_ref
++ step1_ref step2_ref step3_ref tia_core
 xpdr pd_ref vdd_ref vdd_ref vss sg13g2_inv_1
 xpresetr preset_ref vdd_ref vdd_ref vss sg13g2_inv_1
 xholdr hold_ref vdd_ref vdd_ref vss sg13g2_inv_1
+xstep1r step1_ref vdd_ref vdd_ref vss sg13g2_inv_1
+xstep2r step2_ref vdd_ref vdd_ref vss sg13g2_inv_1
+xstep3r step3_ref vdd_ref vdd_ref vss sg13g2_inv_1
 .endif
 
 * 1 TOhm from every node to ground. At ss_cold the inner node of the clock gate's NAND3

@@ -85,12 +85,13 @@ violation of the project's own LU.b and wide-line spacing checks
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow
 (`make flow`, files in `flow/`). Its die is 140 by 140 um around a core of 100
-by 100 um, the least that the platform's power ring accepts, so its 50-odd
-standard cells (10 flops, the clock buffers, hold delay cells and buffers on
-ports and the reset net) fill about 10% of the core. The constraints clock CLK
+by 100 um, the least that the platform's power ring accepts, so its 93
+standard cells (17 flops, the clock buffers, hold delay cells and buffers on
+ports and the reset nets) fill about 17% of the core. The constraints clock CLK
 at 40 MHz with a 5% derate on every delay, give READY, PRESET and HOLD a fifth
-of the period to the user's flops, treat PD as asynchronous, bound PD to PD_A
-at 5 ns and check the clock gate's stop input within half a period. The routed
+of the period to the user's flops, treat PD and GAIN as asynchronous, bound PD
+to PD_A at 5 ns, load the step lines with the switch gates of both feedback
+networks and check the clock gate's stop input within half a period. The routed
 block is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
 corners, and its GDS goes through the kit's KLayout DRC deck with the antenna
 rules. The density rules are not run on it, because the block carries no metal
@@ -105,7 +106,7 @@ there. The behavioural model and what sets IM3 are described in
 `doc/model.rst`; its longer records are `doc/blockers.rst` and
 `doc/dynamic_range.rst`. The open list `signoff/pending` is empty at this
 release: every row of the specification has its bench and is met, and every
-planted fault (two in circuits, one in the layout, one in the logic) is
+planted fault (two in circuits, one in the layout, two in the logic) is
 caught.
 
 ## Ports
@@ -123,12 +124,34 @@ caught.
 PD is the sequencer's only reset. If VDD rises with PD low, the flops come up
 in any state and the sequencer takes it as a point of its own sequence. From
 the first CLK edge on, READY is low while hold is high, preset is high only
-with hold, and the clock runs until READY, which rises within 48 clocks
-(1.2 us) and stops the clock. READY can read high before that first edge, and
-stays high if the flops come up in the finished state. Such a start can skip
-part or all of the hold and the preset, so the output at that READY is not
-guaranteed. Only a release of PD gives the sequence and times of the
-datasheet.
+with hold, the step lines follow GAIN from the second edge, and the clock runs
+until READY, which rises within 48 clocks (1.2 us) and stops the clock from the
+fifth edge on. READY can read high before the first edge, and falls at the
+first or second edge if the step lines came up unlike GAIN. It stays high if
+the flops come up in the finished state. Such a start can skip part or all of
+the hold and the preset, so the output at that READY is not guaranteed. Only a
+release of PD gives the sequence and times of the datasheet.
+
+GAIN is sampled on every edge of the gated clock, and the next edge moves the
+step lines to it. In power-down the step lines are low (GAIN 00), and after PD
+falls they take GAIN at the second edge, inside the hold. Once READY is high
+the clock is stopped, and any difference between GAIN and the step lines
+restarts it at once. The step lines then move, and READY falls, at the second
+rising edge of CLK after the change (the third for a change within the setup
+time of the first). READY rises again 14 clocks after the step lines moved,
+without hold or preset, and the clock stops once more. At 40 MHz that is 375 to
+400 ns from the change to READY. A change during the wake-up is taken by the
+running count: during the hold it only moves the step lines, and after the hold
+READY rises no sooner than 14 clocks after the step lines moved.
+
+GAIN needs no setup or hold time. A pulse that no rising edge of CLK samples
+leaves the step lines and READY alone and costs two clocks of the gated clock,
+and one that is sampled is applied for a clock and then undone, so READY counts
+from the second move. The clock gate lets go of the clock only through two
+flops that any GAIN difference clears, so a GAIN pulse never gives the flops a
+clock edge of its own. Like any asynchronous clear, GAIN must not glitch for
+less than a flop's reset pulse width (0.17 ns at the slow corner), which can
+leave a flop half cleared.
 
 ## Building and testing
 
@@ -157,16 +180,22 @@ on the open list `signoff/pending`.
 
 The sequencer bench (`tb/seq_tb.sv`, run by `tb/sequencer.py`) checks every
 output and the gated clock, clock by clock, against a model of the sequence in
-the bench. PD pulses from 0.2 ns to 1.5 us are released at 17 phases of the
-clock, from on the rising edge to 1 ps before the next, and PD is raised again
-at every clock of a wake-up. The reset test counts unknown output bits after
-PD is asserted from unknown flops, and starts all 1024 states of the ten flops
-and 1000 seeded draws with PD low, where it checks the power-up bounds above.
-Both run on the RTL and on the gate netlist. The `failures` figure also counts
-one failure where the routed netlists come from a flow run on another
-`rtl/seq.sv` than the one checked out, and one for each kit cell that the
-configuration lists but the netlist and the wake bench's drivers don't use, or
-the reverse.
+the bench, and fails any rising edge of the gated clock that is not one of CLK.
+PD pulses from 0.2 ns to 1.5 us are released at 17 phases of the clock, from on
+the rising edge to 1 ps before the next, and PD is raised again at every clock
+of a wake-up. GAIN is changed at every clock of a wake-up at five phases (00 to
+11, 11 to 00 and single-bit changes), in every one of the twelve directions at
+six times after READY and eight phases, a second time while a first change is
+taken or counted, with PD raised while a change is taken or counted, and in
+pulses from 0.2 to 40 ns with the clock stopped and during a count. The reset
+test counts unknown output bits after PD is asserted from unknown flops, and
+starts all 131,072 states of the 17 flops and 1000 seeded draws with PD low and
+GAIN held, where it checks the power-up bounds above. Both run on the RTL and
+on the gate netlist, two Icarus runs at a time, in about 4 minutes. The
+`failures` figure also counts one failure where the routed netlists come from a
+flow run on another `rtl/seq.sv` than the one checked out, and one for each kit
+cell that the configuration lists but the netlist and the wake bench's drivers
+don't use, or the reverse.
 
 ## Layout of the repository
 

@@ -60,7 +60,7 @@ C {ipin.sym} -700 -300 0 0 {name=p5 lab=pbias}
 C {ipin.sym} -700 20 0 0 {name=p6 lab=step3}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 -480 0 1 {name=M1P l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 -480 0 1 {name=l1 sig_type=std_logic lab=step3_bar}
-T {switch at the source, 60u: drops 13 mV
+T {switch at the source, 60u: drops 15 mV
 at tt and 18 mV at ss_hot} -311 -435 0 1 0.2 0.2 {}
 C {lab_wire.sym} -300 -380 0 1 {name=l2 sig_type=std_logic lab=sourcep}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 -300 0 1 {name=M2P l=0.5u w=486.08u ng=49 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -86,8 +86,8 @@ T {wire to the OTA's outn} 515 -65 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -40 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 80 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 20 0 1 {name=l11 sig_type=std_logic lab=step3_bar}
-T {step3 inverter, low with step3
-high, drives both switch gates} 11 125 0 0 0.2 0.2 {}
+T {step3 inverter, 4u/2u: both switch
+gates move in 0.4 ns at ss_cold} 11 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -500 50 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
 T {step3 wire from
 the sequencer} -485 95 0 0 0.2 0.2 {}

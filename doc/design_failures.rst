@@ -366,3 +366,49 @@ built (the same bench on the circuit of commit 4cc4bd6). A start from zero
 differential must slew and settle linearly, with Rf Cf = 20 ns as its time
 constant, while the overdriven first stage starts the output near its final
 value. The circuit is left as it is.
+
+IM3 at GAIN 11 over the row at ff_hot
+-------------------------------------
+With the gain steps in place, the im3 bench read -58.3 dBc at GAIN 11 at ff_hot
+against -60 dBc, and -69.9, -71.9 and -76.2 dBc at ss_cold, ss_hot and tt. Rf
+is 281 Ohm there, so each output must drive about 0.7 mA into the feedback
+network at the two-tone peaks. In the same run the current of M6P (its
+extracted fingers summed) swung from 0.49 to 1.89 mA about its 1.19 mA mean,
+and its gm with it, so the loop divides the products by too little. M6P stayed
+in saturation, its Vds at least 61 mV above the model's Vdsat. The CM sensing
+ratio at the held swing read 0.34.
+
+The leaf out_boost now adds a PMOS current source on each output at GAIN 11
+only: half of M7 on pbias, behind a PMOS switch at its source that step3 turns
+on. Scratch runs at ff_hot with 35, 42, 49 and 56 fingers gave 0.37, 0.44, 0.50
+and 0.55 mA a side and -67.9, -69.2, -70.4 and -71.5 dBc. We kept 49 fingers,
+half of M7 with the same finger, which gives 0.43 mA at tt and 0.35 mA at
+ss_cold after the switch's 13 to 18 mV. IM3 at GAIN 11 is now -84.2, -72.0,
+-78.2 and -70.4 dBc at tt, ss_cold, ss_hot and ff_hot, and -67.9 dBc at ff,
+1.08 V, 85 C with bcs passives, where the circuit without the boost gave -56.0
+dBc. The CM sensing ratio at GAIN 11 is 0.86, 0.88, 0.85 and 0.60. At ff_hot
+M6P now swings from 0.98 to 2.39 mA about 1.68 mA and keeps 67 mV above Vdsat.
+The ac bench's supply current at GAIN 11 at tt is 3.31 mA against 2.45 mA at
+the other steps. 35 fingers would have kept it at 3.10 mA but gave -65.5 dBc at
+the ff, 1.08 V, 85 C crossing.
+
+Boost coupling the outputs into pbias at the lower steps
+--------------------------------------------------------
+The loop bench with out_boost on the OTA side of the break read the CM margin
+1.0 to 1.9 deg lower at GAIN 00, 01 and 10, where the boost is off. At GAIN 00
+it fell from 59.60 to 58.26 deg at tt and from 58.68 to 57.12 deg at ff_hot,
+and the CM step overshoot rose from 9.8 to 12.7% and from 14.8 to 18.0%. We had
+expected only the drain junctions of M2P and M2N, which cost 0.1 deg (the same
+run with their gates on vdd read 59.48 deg at tt). With the switch open, the
+source of M2P floats, and its gate-drain overlap, half that of M7, couples the
+output common mode into pbias. The gate load on pbias alone raises the margin
+(60.54 deg at tt with the drains of M2P and M2N on vss).
+
+Two remedies were run at tt and ff_hot, GAIN 00. The switch at the drain
+instead of the source gave 62.1 and 61.5 deg, but its source then sits near the
+output, so it dropped 0.17 to 0.29 V at GAIN 11 and left M2P 0.37 V of
+source-drain voltage at ss_cold before any swing. A 2 pF cmim from pbias to vdd
+gave 59.79 and 58.68 deg, but the CM step overshoot stayed 1.5 points above the
+circuit without the boost. The circuit is left as drawn. The lowest CM margin
+over the steps and corners is 57.1 deg (ff_hot, GAIN 00), and 54.5 deg at ss,
+1.08 V, 85 C with bcs passives at GAIN 00, against 50 deg.

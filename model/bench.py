@@ -29,10 +29,9 @@ WINDOW = (2e-6, 7e-6)
 # dynamic-range band, 2 MHz centred on the test tones
 BAND = (0.1e6, 2.1e6)
 
-# second-stage sweep: output swing per half, and the stage-1 swing as a
-# multiple of what the loop asks for at that output swing
-SPAN_VO = 0.3
-SPAN_V1_MARGIN = 1.5
+# output-stage sweep: the gate's half width, and the drain's, which puts VSS
+# at the model's valid share of it
+SPAN_GATE = 0.2
 
 OPERATING_POINT = ["op_out_cm", "op_in_cm", "op_stage1_cm", "op_cmc"]
 HALF = ["x", "v1", "vz", "vo", "icore"]
@@ -97,36 +96,48 @@ def fit_core(folder, header, netlist):
     if zt_error > 0.02:
         raise ModelError(f"model Zt is {100 * zt_error:.2g}% off the AC run below 10 MHz")
 
-    # second stage, swept a little beyond the swing of the test
-    tones = tia.solve(core, [LOW], [[-1.0, 0, 0, 0]])[0]
-    span_v1 = SPAN_V1_MARGIN * abs(tones[tia.STAGE1] / tones[tia.OUTPUT]) * SPAN_VO
-    simulate(folder, "second_stage", decks.second_stage(header, netlist, op, span_v1, SPAN_VO))
-    _, sweep = fit.read_sweep(folder / "stage.txt", ["v1", "vo", "current"],
+    # output stage and CMFB, swept to the rails and a little past
+    span_drain = op["op_out_cm"] / tia.VALID_SHARE
+    simulate(folder, "output_stage", decks.output_stage(header, netlist, op, SPAN_GATE, span_drain))
+    _, sweep = fit.read_sweep(folder / "stage.txt", ["gate", "drain", "sensen", "stage", "cmfb"],
                               least=(2 * decks.STAGE_STEPS + 1) ** 2, complex_values=False)
-    linear, core.stage = fit.fit_stage(sweep["v1"], sweep["vo"], sweep["current"], span_v1, SPAN_VO)
-    if abs(linear[(1, 0)] / ota.gm6 - 1) > 0.05:
-        raise ModelError(f"gm6 is {linear[(1, 0)] * 1e3:.4g} mS at DC against {ota.gm6 * 1e3:.4g} mS in the AC fit")
+    gate = sweep["gate"] - op["op_stage1_cm"]
+    drain = sweep["drain"] - op["op_out_cm"]
+    core.stage = fit.table_from_sweep(gate, drain, sweep["stage"])
+    core.cmfb = fit.table_from_sweep(drain, sweep["sensen"] - op["op_out_cm"], sweep["cmfb"])
+    gm6 = core.stage.slopes[0]
+    if abs(gm6 / ota.gm6 - 1) > 0.05:
+        raise ModelError(f"gm6 is {gm6 * 1e3:.4g} mS at DC against {ota.gm6 * 1e3:.4g} mS in the AC fit")
+    core.common = fit.read_common_mode(folder / "cm_output.txt", folder / "cm_cmc.txt", least=100)
 
     # noise
     noise_freq, noise = fit.read_sweep(folder / "noise.txt", ["input", "output"], least=20, complex_values=False)
     core.noise = fit.fit_noise(core, noise_freq, noise["input"])
-    return core, op, linear, zt_error
+    return core, op, zt_error
 
 
 def load_line(core):
-    """v1 / vo of the loop at the lower tone, real part: the direction in which the test swings the second stage."""
+    """v1 / vo of the loop at the lower tone, real part: the direction in which the test swings the output stage."""
     tones = tia.solve(core, [LOW], [[-1.0, 0, 0, 0]])[0]
     return (tones[tia.STAGE1] / tones[tia.OUTPUT]).real
 
 
+def load_line_terms(core, slope, swing=0.15):
+    """First- and third-order coefficients of the output stages' differential current along v1 = slope vo."""
+    vo = np.linspace(-swing, swing, 61)
+    current = (core.stage.current(slope * vo, vo) - core.stage.current(-slope * vo, -vo)) / 2
+    a5, a3, a1 = np.polyfit(vo, current, 5)[[0, 2, 4]]
+    return a1, a3
+
+
 # Transistor runs
-def transistor_im3(folder, header, netlist):
-    simulate(folder, "two_tone", decks.two_tone(header, netlist, AMPLITUDE, LOW, HIGH, *WINDOW))
-    time, value = measure.read_columns(folder / "tones.txt", 2, least=1000)
+def transistor_im3(folder, header, netlist, amplitude, name="two_tone"):
+    simulate(folder, name, decks.two_tone(header, netlist, amplitude, LOW, HIGH, *WINDOW, name))
+    time, value = measure.read_columns(folder / f"{name}.txt", 2, least=1000)
     im3, tones, _ = measure.im3_dbc(time, value, LOW, HIGH, *WINDOW)
     for tone in tones:
-        if abs(tone / AMPLITUDE - 1) > 0.01:
-            raise ModelError(f"transistor tone is {tone * 1e3:.4g} mV, not {AMPLITUDE * 1e3:.4g} mV")
+        if abs(tone / amplitude - 1) > 0.01:
+            raise ModelError(f"{name}: transistor tone is {tone * 1e3:.4g} mV, not {amplitude * 1e3:.4g} mV")
     return im3
 
 
@@ -138,34 +149,34 @@ def wake_time_constant(folder, header, netlist):
 
 # Figures
 def dynamic_range(core):
-    """One tone at the -60 dBc level against the output noise over the band; the level is capped at the fitted swing."""
-    level, limited = tia.level_for_im3(core, LOW, HIGH, IM3_LIMIT)
+    """The tone at the level where the model's two-tone IM3 reaches -60 dBc, against the output noise over the band."""
+    level = tia.level_for_im3(core, LOW, HIGH, IM3_LIMIT)
     freq = np.linspace(*BAND, 401)
     noise = tia.integrated(freq, tia.output_noise(core, freq))
-    return tia.dynamic_range_db(level, noise), level, limited, noise
+    return tia.dynamic_range_db(level, noise), level, noise
 
 
-def figures(core, op, linear, zt_error, transistor, tau):
+def figures(core, op, zt_error, transistor, tau):
+    test = tia.balance(core, [LOW, HIGH], tia.tone_currents(core, [LOW, HIGH], AMPLITUDE))
     model_im3, share = tia.im3(core, LOW, HIGH, AMPLITUDE)
-    cubic = tia.Core(core.ota, core.feedback, core.mixer, core.stage.of_order(3), core.noise)
-    cubic_im3, _ = tia.im3(cubic, LOW, HIGH, AMPLITUDE)
     slope = load_line(core)
-    a1 = linear[(1, 0)] * slope + linear[(0, 1)]
-    a3 = sum(k * slope ** i for (i, j), k in core.stage.terms.items() if i + j == 3)
+    a1, a3 = load_line_terms(core, slope)
     loop = {f: abs(tia.loop_gain(core, [f])[0]) for f in (0.8e6, 1.0e6, 1.2e6, 1.4e6)}
     sweep = np.logspace(3, 9, 601)
     crossover, margin = measure.phase_margin(sweep, tia.loop_gain(core, sweep))
     ota_poles = tia.ota_poles(core)
     closed = tia.closed_loop_poles(core)
-    dr, level, limited, noise = dynamic_range(core)
-    dr_im3, _ = tia.im3(core, LOW, HIGH, level)
+    dr, level, noise = dynamic_range(core)
+    at_level = tia.balance(core, [LOW, HIGH], tia.tone_currents(core, [LOW, HIGH], level))
+    dr_im3, dr_share = tia.im3(core, LOW, HIGH, level)
     ota = core.ota
     values = {
         "im3_model_dbc": model_im3,
         "im3_transistor_dbc": transistor,
         "im3_error_db": abs(model_im3 - transistor),
-        "im3_cubic_only_dbc": cubic_im3,
         "stage_swing_pct": 100 * share,
+        "out_cm_shift_mv": test.output_cm[0].real * 1e3,
+        "stage1_cm_shift_mv": test.stage1_cm[0].real * 1e3,
         "a1_ms": a1 * 1e3,
         "a3_ma_per_v3": a3 * 1e3,
         "load_line_v1_per_vo": slope,
@@ -197,7 +208,8 @@ def figures(core, op, linear, zt_error, transistor, tau):
         "out_noise_band_uv": noise * 1e6,
         "dr_tone_mv": level * 1e3,
         "dr_im3_dbc": dr_im3,
-        "dr_level_capped": 1 if limited else 0,
+        "dr_stage_swing_pct": 100 * dr_share,
+        "dr_out_cm_shift_mv": at_level.output_cm[0].real * 1e3,
         "dr_db": dr,
         "wake_tau_ns": tau * 1e9,
         "op_out_cm_v": op["op_out_cm"],
@@ -205,15 +217,29 @@ def figures(core, op, linear, zt_error, transistor, tau):
     return values
 
 
+def check_level(folder, header, netlist, values):
+    """Transistor two-tone at the level that the model found, against the model there."""
+    transistor = transistor_im3(folder, header, netlist, values["dr_tone_mv"] / 1e3, "two_tone_dr")
+    values["dr_im3_transistor_dbc"] = transistor
+    values["dr_im3_error_db"] = abs(values["dr_im3_dbc"] - transistor)
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     try:
         header, netlist, folder = environment()
-        core, op, linear, zt_error = fit_core(folder, header, netlist)
-        transistor = transistor_im3(folder, header, netlist)
+        core, op, zt_error = fit_core(folder, header, netlist)
+        transistor = transistor_im3(folder, header, netlist, AMPLITUDE)
         tau = wake_time_constant(folder, header, netlist)
-        values = figures(core, op, linear, zt_error, transistor, tau)
+        values = figures(core, op, zt_error, transistor, tau)
+        check_level(folder, header, netlist, values)
     except (ModelError, measure.MeasureError) as error:
         raise SystemExit(f"model: {error}") from None
+    values["cpu_s"] = cpu_seconds()
 
     for name, value in values.items():
         print(f"{name} = {value:.5g}")

@@ -6,12 +6,13 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
 import measure  # noqa: E402
 
 import tia  # noqa: E402
-from tia import Feedback, ModelError, Ota, Stage  # noqa: E402
+from tia import Feedback, ModelError, Ota  # noqa: E402
 
 # the in-loop fit uses this band; above it the extracted wiring and the
 # devices' distributed gates no longer look like the lumped half circuit
@@ -152,29 +153,48 @@ def fit_ota(freq, runs, feedback):
     return ota
 
 
-# Second stage
-def fit_stage(v1, vo, current, span_v1, span_vo, order=9):
-    """Odd two-variable polynomial of the second stage's half-circuit current from the DC sweep.
+# Output stage and CMFB
+def table_from_sweep(x, y, current, tolerance=2e-3):
+    """Table of a DC sweep over a full grid of x and y (deviations from the operating point).
 
-    Returns its linear coefficients (gm6 and G2 at DC, for a check against the
-    AC fit) and the Stage of its terms of third order and above.
+    The grid must be complete and centred on the operating point. As a check
+    of its density, a spline through every other row and column must predict
+    the points between within `tolerance` of the current's range; the whole
+    grid then interpolates some 16 times closer than that.
     """
-    v1 = np.asarray(v1, float)
-    vo = np.asarray(vo, float)
+    x = np.round(np.asarray(x, float), 12)
+    y = np.round(np.asarray(y, float), 12)
     current = np.asarray(current, float)
-    powers = [(i, n - i) for n in range(1, order + 1, 2) for i in range(n, -1, -1)]
-    if v1.size < 2 * len(powers):
-        raise ModelError(f"{v1.size} sweep points for {len(powers)} polynomial terms")
-    if np.ptp(v1) < span_v1 or np.ptp(vo) < span_vo:
-        raise ModelError("the second-stage sweep does not cover its spans")
-    matrix = np.column_stack([(v1 / span_v1) ** i * (vo / span_vo) ** j for i, j in powers])
-    solution, *_ = np.linalg.lstsq(matrix, current, rcond=None)
-    residual = np.max(np.abs(current - matrix @ solution))
-    if residual > 1e-3 * np.max(np.abs(current)):
-        raise ModelError(f"second stage is not an odd polynomial of order {order} within 0.1% ({residual:.3g} A)")
-    terms = {p: k / (span_v1 ** p[0] * span_vo ** p[1]) for p, k in zip(powers, solution)}
-    linear = {p: k for p, k in terms.items() if sum(p) == 1}
-    return linear, Stage({p: k for p, k in terms.items() if sum(p) >= 3}, span_v1, span_vo)
+    rows, columns = np.unique(x), np.unique(y)
+    if rows.size < 9 or columns.size < 9 or rows.size * columns.size != current.size:
+        raise ModelError(f"the sweep is not a full grid ({current.size} points on {rows.size} by {columns.size} values)")
+    for axis in (rows, columns):
+        if abs(axis[0] + axis[-1]) > 1e-6 * np.ptp(axis) or not np.any(np.abs(axis) < 1e-6 * np.ptp(axis)):
+            raise ModelError("the sweep grid is not centred on the operating point")
+    grid = np.full((rows.size, columns.size), np.nan)
+    grid[np.searchsorted(rows, x), np.searchsorted(columns, y)] = current
+    if np.isnan(grid).any():
+        raise ModelError("the sweep grid has gaps")
+    half = RectBivariateSpline(rows[::2], columns[::2], grid[::2, ::2], kx=3, ky=3, s=0)
+    error = np.max(np.abs(half(rows[1::2], columns[1::2]) - grid[1::2, 1::2]))
+    spread = np.ptp(grid)
+    if spread == 0 or error > tolerance * spread:
+        raise ModelError(f"the sweep grid is too coarse: every other point predicts the rest within {error:.3g} A "
+                         f"of a {spread:.3g} A range")
+    return tia.Table(rows.tolist(), columns.tolist(), grid.tolist())
+
+
+def read_common_mode(output_path, cmc_path, least=50):
+    """The common-mode responses that wrdata wrote for 1 A into the outputs and 1 A into cmc."""
+    tables = []
+    for path in (output_path, cmc_path):
+        freq, values = read_sweep(path, ["stage1", "output"], least=least)
+        tables.append((freq, np.column_stack([values["stage1"].real, values["stage1"].imag,
+                                              values["output"].real, values["output"].imag])))
+    (freq, from_output), (check, from_cmc) = tables
+    if check.size != freq.size or np.any(check != freq) or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ModelError("the common-mode runs do not share one rising frequency scale")
+    return tia.CommonMode(freq.tolist(), from_output.tolist(), from_cmc.tolist())
 
 
 # Noise

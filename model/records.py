@@ -185,7 +185,7 @@ def dynamic_range(args):
         cores[corner] = tia.Core.from_dict(record["core"])
         rows.append([
             corner,
-            f"{values['dr_tone_mv']:.0f}" + (" capped" if values["dr_level_capped"] else ""),
+            f"{values['dr_tone_mv']:.0f}",
             f"{values['dr_im3_dbc']:.1f}",
             f"{values['out_noise_band_uv']:.1f}",
             f"{values['in_1m_parthz']:.2f}",

@@ -1,15 +1,20 @@
 """Behavioural model of the ALMA-TIA core, in its differential half circuit."""
 
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, replace
+from functools import cached_property
 
 import numpy as np
 from scipy import linalg
+from scipy.interpolate import RectBivariateSpline
+from scipy.optimize import NoConvergence, newton_krylov
 
 # node order of the half circuit
 INPUT, STAGE1, ZERO, OUTPUT = range(4)
 
-# a tone pattern must stay inside this share of the swept second-stage swing
+# A tone pattern must keep each output stage inside this share of its swept
+# range. The bench sweeps the drain 11% past VSS, so that the spline's edge
+# lies outside what the model uses, and this share ends at VSS.
 VALID_SHARE = 0.9
 
 # The model leaves out the pair's own nonlinearity. From its DC transfer at
@@ -17,6 +22,11 @@ VALID_SHARE = 0.9
 # half) and rise 2 dB per dB, so the model holds up to this input swing,
 # where they would come to about -85 dBc.
 PAIR_SPAN = 0.01
+
+# harmonic balance: residual, relative to the largest output swing, at which
+# it stops, and its budget of Newton steps
+BALANCE_TOLERANCE = 1e-9
+BALANCE_ITERATIONS = 50
 
 
 class ModelError(ValueError):
@@ -68,24 +78,71 @@ class Ota:
 
 
 @dataclass
-class Stage:
-    """Second stage's half-circuit current out of the output node, odd in (v1, vo).
+class Table:
+    """Static current of a block against the deviations x and y of two node voltages from the operating point.
 
-    terms maps (i, j) to the coefficient of v1**i * vo**j (A/V**(i+j)); the
-    linear terms are gm6 and G2 of the small-signal fit and are left out here.
-    The spans are those of the DC sweep that the terms were fitted to.
+    values[i][j] is the current at x[i], y[j], from a DC sweep whose grid is
+    centred on the operating point. Between grid points a bicubic spline
+    interpolates; outside the grid the value at its edge is taken, and
+    balance() reports such excursions through share().
     """
-    terms: dict = field(default_factory=dict)
-    span_v1: float = 0.0
-    span_vo: float = 0.0
+    x: list
+    y: list
+    values: list
 
-    def current(self, v1, vo):
-        v1 = np.asarray(v1, float)
-        vo = np.asarray(vo, float)
-        return sum(k * v1 ** i * vo ** j for (i, j), k in self.terms.items())
+    @cached_property
+    def spline(self):
+        return RectBivariateSpline(self.x, self.y, self.values, kx=3, ky=3, s=0)
 
-    def of_order(self, order):
-        return Stage({p: k for p, k in self.terms.items() if sum(p) == order}, self.span_v1, self.span_vo)
+    @cached_property
+    def spans(self):
+        return min(-self.x[0], self.x[-1]), min(-self.y[0], self.y[-1])
+
+    def current(self, x, y):
+        span_x, span_y = self.spans
+        return self.spline.ev(np.clip(x, -span_x, span_x), np.clip(y, -span_y, span_y))
+
+    @cached_property
+    def slopes(self):
+        """dI/dx and dI/dy at the operating point."""
+        return float(self.spline.ev(0, 0, dx=1)), float(self.spline.ev(0, 0, dy=1))
+
+    def nonlinear(self, x, y):
+        """The current less its value and slopes at the operating point, which the linear model holds."""
+        slope_x, slope_y = self.slopes
+        return self.current(x, y) - float(self.spline.ev(0, 0)) - slope_x * np.asarray(x) - slope_y * np.asarray(y)
+
+    def share(self, x, y):
+        """Largest excursion of (x, y) as a share of the swept half widths."""
+        span_x, span_y = self.spans
+        return max(np.max(np.abs(x)) / span_x, np.max(np.abs(y)) / span_y)
+
+
+@dataclass
+class CommonMode:
+    """Common-mode response of the closed core, from AC runs of its transistors.
+
+    Each row of from_output holds, at the frequency of the same row of freq,
+    the common mode of stage 1 and of the outputs (real and imaginary parts)
+    for 1 A into each output; from_cmc the same for 1 A into cmc. Between the
+    rows we interpolate in log f, and below the first row we take the first.
+    """
+    freq: list
+    from_output: list
+    from_cmc: list
+
+    def at(self, freq):
+        """Responses at freq, shape (2, 2, n): [stage 1, output] by [from the outputs, from cmc]."""
+        table = np.asarray(self.freq, float)
+        where = np.log(np.clip(np.asarray(freq, float), table[0], table[-1]))
+        grid = np.log(table)
+        response = np.zeros((2, 2, where.size), complex)
+        for source, rows in enumerate((self.from_output, self.from_cmc)):
+            rows = np.asarray(rows, float)
+            for node in range(2):
+                response[node, source] = (np.interp(where, grid, rows[:, 2 * node])
+                                          + 1j * np.interp(where, grid, rows[:, 2 * node + 1]))
+        return response
 
 
 @dataclass
@@ -102,23 +159,36 @@ class Noise:
 
 @dataclass
 class Core:
+    """The half circuit with its nonlinear parts.
+
+    stage is one output stage's current drawn from its output against its
+    gate (a stage-1 node) and its drain (an output), the same on both sides;
+    cmfb is the current that the CMFB draws from cmc against the two outputs.
+    """
     ota: Ota
     feedback: Feedback
     mixer: Mixer
-    stage: Stage = field(default_factory=Stage)
+    stage: Table = None
+    cmfb: Table = None
+    common: CommonMode = None
     noise: Noise = None
 
     def as_dict(self):
-        data = asdict(self)
-        data["stage"]["terms"] = {f"{i} {j}": k for (i, j), k in self.stage.terms.items()}
-        return data
+        return asdict(self)
 
     @classmethod
     def from_dict(cls, data):
-        stage = dict(data["stage"])
-        stage["terms"] = {tuple(int(n) for n in key.split()): k for key, k in stage["terms"].items()}
+        def table(item):
+            return Table(**item) if item else None
         return cls(Ota(**data["ota"]), Feedback(**data["feedback"]), Mixer(**data["mixer"]),
-                   Stage(**stage), Noise(**data["noise"]) if data.get("noise") else None)
+                   table(data.get("stage")), table(data.get("cmfb")),
+                   CommonMode(**data["common"]) if data.get("common") else None,
+                   Noise(**data["noise"]) if data.get("noise") else None)
+
+    def with_feedback(self, feedback, input_shunt=0.0, output_shunt=0.0):
+        """The core with another feedback network; the shunts are what it adds to ground at the input and output."""
+        ota = replace(self.ota, cin=self.ota.cin + input_shunt, c2=self.ota.c2 + output_shunt)
+        return replace(self, ota=ota, feedback=feedback)
 
 
 # Nodal matrices
@@ -237,7 +307,7 @@ def closed_loop(ideal, loop):
     return np.asarray(ideal, complex) * loop / (1 + loop)
 
 
-# Products of a memoryless nonlinearity
+# Harmonic balance
 def common_base(freqs):
     """Largest frequency (a whole number of Hz) of which every tone is a multiple."""
     base = 0
@@ -248,33 +318,122 @@ def common_base(freqs):
     return base
 
 
-def waveforms(phasors, freqs, base, samples):
-    """One period of 1/base of each signal, sum of Re(X e^{j w t}); phasors[k] holds the signals at freqs[k]."""
-    time = np.arange(samples) / (samples * base)
-    rotation = np.exp(2j * math.pi * np.outer(freqs, time))
-    return np.real(np.asarray(phasors, complex).T @ rotation)
+def to_time(phasors, samples):
+    """One period of sum(Re(X_k e^{j k w t})), with X_0 the mean."""
+    spectrum = np.array(phasors, complex) * (samples / 2)
+    spectrum[0] *= 2
+    return np.fft.irfft(spectrum, samples)
 
 
-def phasors_at(signal, targets, base):
-    """Phasors of a periodic signal (one period of 1/base) at the frequencies `targets`."""
-    spectrum = np.fft.rfft(signal) * 2 / len(signal)
-    bins = [int(round(f / base)) for f in targets]
-    if any(b == 0 or b >= len(spectrum) - 1 for b in bins):
-        raise ModelError("a product falls at DC or beyond the sampled band")
-    return spectrum[bins]
+def to_phasors(signal):
+    spectrum = np.fft.rfft(signal) * (2 / len(signal))
+    spectrum[0] /= 2
+    return spectrum
 
 
-def product_phasors(function, phasors, freqs, targets, order):
-    """Phasors at `targets` of function(*signals), for signals that are sums of the given tones.
+@dataclass
+class Balance:
+    """Steady state of the core under a set of tones, as phasors at every multiple of base up to half the samples.
 
-    The period is sampled finely enough that products up to `order` times the
-    highest tone do not fold onto the targets.
+    voltages holds the half circuit's nodes; stage1_cm and output_cm the
+    common-mode deviations. share is the largest excursion of an output stage
+    or of the CMFB's inputs as a share of its swept range, pair the largest
+    input swing as a share of PAIR_SPAN. evaluations counts the passes
+    through the nonlinear parts that the solver took.
     """
-    base = common_base(list(freqs) + list(targets))
-    highest = order * max(freqs) + max(targets)
-    samples = 1 << max(10, math.ceil(math.log2(4 * highest / base)))
-    signals = waveforms(phasors, freqs, base, samples)
-    return phasors_at(function(*signals), targets, base), signals
+    base: float
+    voltages: np.ndarray
+    stage1_cm: np.ndarray
+    output_cm: np.ndarray
+    share: float
+    pair: float
+    evaluations: int
+
+    def bins(self, targets):
+        bins = [int(round(f / self.base)) for f in targets]
+        if any(abs(b * self.base - f) > 1e-6 or b >= len(self.voltages) - 1 for b, f in zip(bins, targets)):
+            raise ModelError("a frequency is off the harmonic grid or beyond its band")
+        return bins
+
+    def output(self, targets):
+        return self.voltages[self.bins(targets), OUTPUT]
+
+
+def balance(core, freqs, currents):
+    """Harmonic balance of the half circuit and its common mode for tones of input current.
+
+    The unknowns are one period of v1, vo and the two common modes. From them
+    each output stage's current is taken at its own gate and drain (stage-1
+    common mode plus or minus v1, output common mode plus or minus vo). The
+    difference of the two sides' nonlinear currents leaves the half circuit's
+    output, whose linear network is solved at every harmonic of the tones'
+    common base; their mean, and the CMFB's nonlinear current, drive the
+    common-mode response. Newton's method with a Krylov solver closes the
+    loop; a plain fixed point does not settle near the rails, where the
+    harmonics above the loop's bandwidth see the output stage's full swing.
+    """
+    base = common_base(freqs)
+    samples = 1 << max(10, math.ceil(math.log2(16 * max(freqs) / base)))
+    bins = samples // 2 + 1
+    grid = np.arange(bins) * base
+    transfer = np.linalg.inv(admittance(core, grid))
+    drive = np.zeros((bins, 4), complex)
+    for freq, current in zip(freqs, currents):
+        drive[int(round(freq / base)), INPUT] += current
+    linear = np.einsum("fij,fj->fi", transfer, drive)
+    into_output = transfer[:, :, OUTPUT]
+    response = core.common.at(grid) if core.common else None
+    start = np.array([to_time(linear[:, STAGE1], samples), to_time(linear[:, OUTPUT], samples),
+                      np.zeros(samples), np.zeros(samples)])
+    evaluations = 0
+
+    def nonlinear_currents(waves):
+        v1, vo, c1, co = waves
+        side_p = core.stage.nonlinear(c1 + v1, co + vo)
+        side_n = core.stage.nonlinear(c1 - v1, co - vo)
+        control = core.cmfb.nonlinear(co + vo, co - vo) if response is not None and core.cmfb else np.zeros(samples)
+        return to_phasors((side_p - side_n) / 2), to_phasors((side_p + side_n) / 2), to_phasors(control)
+
+    def image(waves):
+        nonlocal evaluations
+        evaluations += 1
+        difference, common, control = nonlinear_currents(waves)
+        result = [start[0] + to_time(-into_output[:, STAGE1] * difference, samples),
+                  start[1] + to_time(-into_output[:, OUTPUT] * difference, samples)]
+        if response is None:
+            return np.array(result + [np.zeros(samples)] * 2)
+        for node in range(2):
+            result.append(to_time(-response[node, 0] * common - response[node, 1] * control, samples))
+        return np.array(result)
+
+    waves = start
+    if core.stage:
+        scale = np.max(np.abs(start[1]))
+
+        def residual(flat):
+            waves = flat.reshape(4, samples)
+            return (waves - image(waves)).ravel() / scale
+        flat = start.ravel()
+        if np.max(np.abs(residual(flat))) > BALANCE_TOLERANCE:
+            try:
+                with np.errstate(over="raise", invalid="raise"):
+                    flat = newton_krylov(residual, flat, f_tol=BALANCE_TOLERANCE, maxiter=BALANCE_ITERATIONS,
+                                         method="lgmres")
+            except (NoConvergence, ValueError, FloatingPointError) as error:
+                raise ModelError(f"harmonic balance does not settle ({type(error).__name__})") from None
+        waves = flat.reshape(4, samples)
+
+    difference, common, control = nonlinear_currents(waves) if core.stage else (np.zeros(bins),) * 3
+    voltages = linear - into_output * difference[:, None]
+    stage1_cm, output_cm = to_phasors(waves[2]), to_phasors(waves[3])
+    v1, vo, c1, co = waves
+    share = 0.0
+    if core.stage:
+        share = max(core.stage.share(c1 + v1, co + vo), core.stage.share(c1 - v1, co - vo))
+        if response is not None and core.cmfb:
+            share = max(share, core.cmfb.share(co + vo, co - vo))
+    pair = np.max(np.abs(to_time(voltages[:, INPUT], samples))) / PAIR_SPAN
+    return Balance(base, voltages, stage1_cm, output_cm, share, pair, evaluations)
 
 
 # Tones through the core
@@ -283,84 +442,63 @@ def tone_currents(core, freqs, amplitude):
     return amplitude / np.abs(transimpedance(core, freqs))
 
 
-def respond(core, freqs, currents, targets):
-    """Output phasors at the tones and at `targets` for tones of input currents `currents`.
-
-    The second stage's nonlinear current, driven by v1 and vo of the linear
-    solution, is taken at each target and injected at the output node, where
-    the loop presents Zout / (1 + T) at that frequency. The products do not
-    drive the nonlinearity again, which holds while they are small. Returns
-    the linear tones, the products, and the peak swings as shares of the
-    second stage's fitted spans and of the pair's span.
-    """
-    injection = np.zeros((len(freqs), 4), complex)
-    injection[:, INPUT] = currents
-    tones = solve(core, freqs, injection)
-    stage = core.stage
-    order = max((sum(p) for p in stage.terms), default=3)
-    currents_out, (x, v1, vo) = product_phasors(
-        lambda x, v1, vo: stage.current(v1, vo), tones[:, [INPUT, STAGE1, OUTPUT]], freqs, targets, order)
-    products = -currents_out * output_impedance(core, targets)
-    share = max(np.max(np.abs(v1)) / stage.span_v1, np.max(np.abs(vo)) / stage.span_vo)
-    return tones[:, OUTPUT], products, share, np.max(np.abs(x)) / PAIR_SPAN
-
-
 def im3(core, low, high, amplitude, check_span=True):
-    """IM3 in dBc of two tones of `amplitude` peak differential output each: the worse product against the mean tone."""
-    freqs = [low, high]
-    currents = tone_currents(core, freqs, amplitude)
-    tones, products, share, _ = respond(core, freqs, currents, [2 * low - high, 2 * high - low])
-    if check_span and share > VALID_SHARE * (1 + 1e-9):
-        raise ModelError(f"two tones of {amplitude:.3g} V swing the second stage to {100 * share:.0f}% of its fitted span")
-    return 20 * math.log10(np.max(np.abs(products)) / np.mean(np.abs(tones))), share
+    """IM3 in dBc of two tones of `amplitude` peak differential output each: the worse product against the mean tone.
 
-
-def largest_level(core, low, high):
-    """Largest tone amplitude whose two-tone swing stays inside the valid share of the fitted spans."""
-    currents = tone_currents(core, [low, high], 1.0)
-    _, _, share, _ = respond(core, [low, high], currents, [2 * low - high])
-    return VALID_SHARE / share
-
-
-def level_for_im3(core, low, high, target_dbc, steps=40):
-    """Tone amplitude at which the model's IM3 reaches `target_dbc`, by bisection on the valid levels.
-
-    Returns (amplitude, limited): limited is True when IM3 stays below the
-    target up to the largest valid level, which is then returned.
+    Returns it with the output stages' largest excursion as a share of their swept range.
     """
-    top = largest_level(core, low, high)
-    if im3(core, low, high, top)[0] < target_dbc:
-        return top, True
-    bottom = top / 1000
-    if im3(core, low, high, bottom)[0] >= target_dbc:
-        raise ModelError(f"IM3 is above {target_dbc} dBc even at {bottom:.3g} V")
+    result = balance(core, [low, high], tone_currents(core, [low, high], amplitude))
+    if check_span and result.share > VALID_SHARE * (1 + 1e-9):
+        raise ModelError(f"two tones of {amplitude:.3g} V take an output stage to {100 * result.share:.0f}% "
+                         f"of its swept range")
+    tones = result.output([low, high])
+    products = result.output([2 * low - high, 2 * high - low])
+    return 20 * math.log10(np.max(np.abs(products)) / np.mean(np.abs(tones))), result.share
+
+
+def level_for_im3(core, low, high, target_dbc, start=0.2, growth=1.05, steps=12):
+    """Tone amplitude at which the model's IM3 reaches `target_dbc`.
+
+    The level rises from `start` by `growth` until IM3 reaches the target,
+    then bisection (in log) closes on it. A level that the model can't take
+    (past its swept range, or a balance that does not settle) before the
+    target stops the search with the reason.
+    """
+    if im3(core, low, high, start)[0] >= target_dbc:
+        raise ModelError(f"IM3 is above {target_dbc} dBc already at {start:.3g} V")
+    bottom = start
+    while True:
+        top = bottom * growth
+        try:
+            if im3(core, low, high, top)[0] >= target_dbc:
+                break
+        except ModelError as error:
+            raise ModelError(f"IM3 stays under {target_dbc} dBc up to {bottom:.3g} V; above it {error}") from None
+        bottom = top
     for _ in range(steps):
         middle = math.sqrt(bottom * top)
         if im3(core, low, high, middle)[0] < target_dbc:
             bottom = middle
         else:
             top = middle
-    return math.sqrt(bottom * top), False
+    return math.sqrt(bottom * top)
 
 
 def with_blocker(core, low, high, amplitude, blocker, blocker_current):
     """The two-tone test with one more tone of input current `blocker_current` (peak, differential) at `blocker`.
 
     Returns the change of the wanted tones' gain in dB against the test alone
-    (the worse tone), the in-band IM3 in dBc, and the peak swings as shares of
-    the second stage's and the pair's spans.
+    (the worse tone), the in-band IM3 in dBc, and the largest excursions as
+    shares of the output stages' swept range and of the pair's span.
     """
     wanted = tone_currents(core, [low, high], amplitude)
-    targets = [low, high, 2 * low - high, 2 * high - low]
-    alone, products, _, _ = respond(core, [low, high], wanted, targets)
-    reference = alone + products[:2]
-    freqs = [low, high, blocker]
-    currents = np.append(wanted, blocker_current)
-    tones, products, share, pair = respond(core, freqs, currents, targets)
-    wanted_out = tones[:2] + products[:2]
+    reference = balance(core, [low, high], wanted).output([low, high])
+    both = balance(core, [low, high, blocker], np.append(wanted, blocker_current))
+    wanted_out = both.output([low, high])
+    products = both.output([2 * low - high, 2 * high - low])
     change = 20 * np.log10(np.abs(wanted_out / reference))
-    im3_dbc = 20 * math.log10(np.max(np.abs(products[2:])) / np.mean(np.abs(wanted_out)))
-    return change[np.argmax(np.abs(change))], im3_dbc, share, pair
+    im3_dbc = 20 * math.log10(np.max(np.abs(products)) / np.mean(np.abs(wanted_out)))
+    return change[np.argmax(np.abs(change))], im3_dbc, both.share, both.pair
 
 
 # Noise

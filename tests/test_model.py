@@ -70,19 +70,26 @@ def test_phase_margin_rejects_a_loop_without_crossing():
         measure.phase_margin(freq, 1e4 / (1 + 1j * freq / 1e9))
 
 
-# Third order
+# Harmonic balance
 def cubic(a3):
     return lambda x: x + a3 * x ** 3
 
 
+def two_tones(amplitude_low, amplitude_high, samples=1024):
+    """One period of 5 us of tones at 1.0 and 1.2 MHz, through the model's own phasor conventions."""
+    phasors = np.zeros(samples // 2 + 1, complex)
+    phasors[5] = amplitude_low
+    phasors[6] = amplitude_high
+    return tia.to_time(phasors, samples)
+
+
 def test_pure_cubic_products_by_hand_and_by_waveform():
     amplitude, a3 = 0.1, 0.1
-    freqs = [1.0e6, 1.2e6]
-    targets = [1.0e6, 1.2e6, 0.8e6, 1.4e6]
-    phasors, _ = tia.product_phasors(cubic(a3), [[amplitude], [amplitude]], freqs, targets, 3)
+    phasors = tia.to_phasors(cubic(a3)(two_tones(amplitude, amplitude)))
     tone = amplitude + 9 / 4 * a3 * amplitude ** 3
     product = 3 / 4 * a3 * amplitude ** 3
-    assert phasors == pytest.approx([tone, tone, product, product], rel=1e-9, abs=1e-15)
+    assert phasors[[5, 6, 4, 7]] == pytest.approx([tone, tone, product, product], rel=1e-9, abs=1e-15)
+    assert tia.to_phasors(two_tones(amplitude, amplitude))[0] == pytest.approx(0, abs=1e-15)
 
     # each product against a tone is 3/4 a3 A^2, about -62.5 dBc here
     ratio = product / tone
@@ -96,29 +103,39 @@ def test_pure_cubic_products_by_hand_and_by_waveform():
 
 
 def test_cubic_sign_reaches_the_product_phasor():
-    freqs = [1.0e6, 1.2e6]
-    up, _ = tia.product_phasors(cubic(0.1), [[0.1], [0.1]], freqs, [0.8e6], 3)
-    down, _ = tia.product_phasors(cubic(-0.1), [[0.1], [0.1]], freqs, [0.8e6], 3)
-    assert up[0].real > 0 > down[0].real
-    assert up[0] == pytest.approx(-down[0])
+    up = tia.to_phasors(cubic(0.1)(two_tones(0.1, 0.1)))[4]
+    down = tia.to_phasors(cubic(-0.1)(two_tones(0.1, 0.1)))[4]
+    assert up.real > 0 > down.real
+    assert up == pytest.approx(-down)
 
 
 def test_unequal_tones_give_unequal_products_in_both_orders():
     # 2 fa - fb takes A^2 B and 2 fb - fa takes B^2 A
     a, b = 0.1, 0.05
-    phasors, _ = tia.product_phasors(cubic(0.2), [[a], [b]], [1.0e6, 1.2e6], [0.8e6, 1.4e6], 3)
-    assert abs(phasors[0]) == pytest.approx(0.75 * 0.2 * a * a * b, rel=1e-9)
-    assert abs(phasors[1]) == pytest.approx(0.75 * 0.2 * b * b * a, rel=1e-9)
-    swapped, _ = tia.product_phasors(cubic(0.2), [[b], [a]], [1.0e6, 1.2e6], [0.8e6, 1.4e6], 3)
-    assert abs(swapped[0]) == pytest.approx(abs(phasors[1]), rel=1e-9)
+    phasors = tia.to_phasors(cubic(0.2)(two_tones(a, b)))
+    assert abs(phasors[4]) == pytest.approx(0.75 * 0.2 * a * a * b, rel=1e-9)
+    assert abs(phasors[7]) == pytest.approx(0.75 * 0.2 * b * b * a, rel=1e-9)
+    swapped = tia.to_phasors(cubic(0.2)(two_tones(b, a)))
+    assert abs(swapped[4]) == pytest.approx(abs(phasors[7]), rel=1e-9)
+
+
+def table(function, span_gate, span_drain, points=41):
+    """An output stage or CMFB table of function(x, y) on a full grid."""
+    x = np.linspace(-span_gate, span_gate, points)
+    y = np.linspace(-span_drain, span_drain, points)
+    return tia.Table(x.tolist(), y.tolist(), function(*np.meshgrid(x, y, indexing="ij")).tolist())
+
+
+def output_cubic(a3, span_drain=0.3):
+    # a current a3 d^3 drawn by each output stage gives a differential current a3 vo^3 with no common mode
+    return table(lambda gate, drain: a3 * drain ** 3, 0.5, span_drain)
 
 
 def test_model_im3_of_an_output_cubic_through_the_loop():
-    # a current a3 vo^3 out of the output node: each product is 3/4 a3 Vo^3 |Zout| against Vo,
-    # with Vo the half circuit's 0.1 V for 0.2 V peak differential
+    # each product is 3/4 a3 Vo^3 |Zout| against Vo, with Vo the half circuit's 0.1 V for 0.2 V peak differential
     core = typical_core()
-    a3 = 1e-3
-    core.stage = tia.Stage({(0, 3): a3}, 0.05, 0.3)
+    a3 = 2.5e-4
+    core.stage = output_cubic(a3)
     dbc, share = tia.im3(core, 1.0e6, 1.2e6, 0.2)
     zout = np.abs(tia.output_impedance(core, [0.8e6, 1.4e6]))
     expected = 20 * math.log10(0.75 * a3 * 0.1 ** 2 * zout.max())
@@ -126,40 +143,92 @@ def test_model_im3_of_an_output_cubic_through_the_loop():
     assert share == pytest.approx(0.2 / 0.3, rel=0.01)
 
     # four times the cubic is 12 dB more; the tones swapped give the same worse product
-    core.stage = tia.Stage({(0, 3): 4 * a3}, 0.05, 0.3)
+    core.stage = output_cubic(4 * a3)
     assert tia.im3(core, 1.0e6, 1.2e6, 0.2)[0] == pytest.approx(expected + 12.04, abs=0.01)
     assert tia.im3(core, 1.2e6, 1.0e6, 0.2)[0] == pytest.approx(expected + 12.04, abs=0.01)
 
 
+def test_balance_feeds_large_products_back():
+    # a cubic strong enough to compress: the harmonic balance must differ from the one-pass estimate,
+    # and its output must still satisfy the network with the nonlinear current of its own waveform
+    core = typical_core()
+    a3 = 3.0
+    core.stage = output_cubic(a3, span_drain=1.0)
+    currents = tia.tone_currents(core, [1.0e6, 1.2e6], 0.6)
+    result = tia.balance(core, [1.0e6, 1.2e6], currents)
+    vo = tia.to_time(result.voltages[:, tia.OUTPUT], 1024)
+    drawn = tia.to_phasors(a3 * vo ** 3)
+    freq = np.arange(result.voltages.shape[0]) * result.base
+    network = np.einsum("fij,fj->fi", tia.admittance(core, freq), result.voltages)
+    assert network[[4, 7], tia.OUTPUT] == pytest.approx(-drawn[[4, 7]], rel=1e-4)
+    once = -drawn_once(core, currents, a3)
+    assert abs(result.output([0.8e6])[0] / once - 1) > 0.05
+
+
+def drawn_once(core, currents, a3):
+    """Output at 0.8 MHz of the one-pass estimate: the cubic's current on the linear waveform, not fed back."""
+    linear = tia.balance(tia.Core(core.ota, core.feedback, core.mixer), [1.0e6, 1.2e6], currents)
+    vo = tia.to_time(linear.voltages[:, tia.OUTPUT], 1024)
+    return tia.to_phasors(a3 * vo ** 3)[4] * tia.output_impedance(core, [0.8e6])[0]
+
+
+def test_common_mode_of_an_even_stage_by_hand():
+    # a current a2 d^2 drawn by each output stage puts a2 (vo^2 + co^2) into the common mode; through a flat
+    # common-mode impedance R the output common mode holds -R a2 Vo^2 at DC and at f2 - f1
+    core = typical_core()
+    a2, resistance = 1e-3, 100.0
+    core.stage = table(lambda gate, drain: a2 * drain ** 2, 0.05, 0.3)
+    flat = [[0.0, 0.0, resistance, 0.0]] * 2
+    core.common = tia.CommonMode([1e3, 1e9], flat, [[0.0] * 4] * 2)
+    result = tia.balance(core, [1.0e6, 1.2e6], tia.tone_currents(core, [1.0e6, 1.2e6], 0.2))
+    vo = np.abs(result.output([1.0e6, 1.2e6]))
+    assert result.output_cm[0].real == pytest.approx(-resistance * a2 * vo.mean() ** 2, rel=1e-3)
+    assert abs(result.output_cm[1]) == pytest.approx(resistance * a2 * vo[0] * vo[1], rel=1e-3)
+    assert result.stage1_cm[0] == 0
+
+    # the common mode returns to the difference as 2 a2 co vo: the product at 0.8 MHz takes co at f2 - f1
+    # with the lower tone and co at 2 f1 with the upper one
+    product = a2 * (abs(result.output_cm[1]) * vo[0] + abs(result.output_cm[10]) * vo[1])
+    expected = product * abs(tia.output_impedance(core, [0.8e6])[0])
+    assert abs(result.output([0.8e6])[0]) == pytest.approx(expected, rel=0.01)
+
+
+def test_common_mode_response_interpolates_in_log_frequency():
+    rows = [[1.0, 0.0, 2.0, -1.0], [3.0, 0.0, 4.0, -3.0]]
+    common = tia.CommonMode([1e3, 1e5], rows, [[0.0] * 4] * 2)
+    response = common.at([0.0, 1e4, 1e6])
+    assert response[0, 0] == pytest.approx([1.0, 2.0, 3.0])
+    assert response[1, 0] == pytest.approx([2 - 1j, 3 - 2j, 4 - 3j])
+    assert np.all(response[:, 1] == 0)
+
+
 def test_model_refuses_a_swing_beyond_its_fitted_span():
     core = typical_core()
-    core.stage = tia.Stage({(0, 3): 1e-3}, 0.05, 0.2)
-    with pytest.raises(tia.ModelError, match="fitted span"):
+    core.stage = output_cubic(1e-3, span_drain=0.2)
+    with pytest.raises(tia.ModelError, match="swept range"):
         tia.im3(core, 1.0e6, 1.2e6, 0.2)
 
 
 def test_level_for_im3_follows_a_cubic():
-    # a cubic's IM3 rises 2 dB per dB: from -90 dBc at 0.2 V, -60 dBc needs 0.2 * 10^(30/40)
+    # a cubic's IM3 rises 2 dB per dB: from -90 dBc at 0.2 V, -60 dBc needs 0.2 * 10^(30/40), less the
+    # tones' own compression there, which the harmonic balance keeps (0.6% in level)
     core = typical_core()
     zout = np.abs(tia.output_impedance(core, [0.8e6, 1.4e6])).max()
     a3 = 10 ** (-90 / 20) / (0.75 * 0.1 ** 2 * zout)
-    core.stage = tia.Stage({(0, 3): a3}, 1.0, 5.0)
-    level, limited = tia.level_for_im3(core, 1.0e6, 1.2e6, -60)
-    assert not limited
-    assert level == pytest.approx(0.2 * 10 ** (30 / 40), rel=1e-3)
+    core.stage = output_cubic(a3, span_drain=5.0)
+    assert tia.level_for_im3(core, 1.0e6, 1.2e6, -60) == pytest.approx(0.2 * 10 ** (30 / 40), rel=0.01)
 
-    # a narrow span caps the level at 90% of it
-    core.stage = tia.Stage({(0, 3): a3}, 0.05, 0.3)
-    level, limited = tia.level_for_im3(core, 1.0e6, 1.2e6, -60)
-    assert limited
-    assert level == pytest.approx(0.27, rel=1e-3)
+    # a narrow table stops the search where the swing leaves it
+    core.stage = output_cubic(a3, span_drain=0.5)
+    with pytest.raises(tia.ModelError, match="stays under -60 dBc"):
+        tia.level_for_im3(core, 1.0e6, 1.2e6, -60)
 
 
 def test_blocker_compresses_as_a_cubic_does():
     # a current a3 vo^3 out of the output: a blocker B changes a wanted tone by 3/2 a3 B^2 |Zout|
     core = typical_core()
-    a3 = -0.2
-    core.stage = tia.Stage({(0, 3): a3}, 0.05, 1.0)
+    a3 = -0.02
+    core.stage = output_cubic(a3, span_drain=1.0)
     blocker = 10e6
     current = 100e-6
     vb = abs(tia.transimpedance(core, [blocker])[0]) * current / 2
@@ -204,23 +273,40 @@ def test_ota_fit_recovers_the_model_that_made_its_data():
     assert mixer.capacitance == pytest.approx(20e-12, rel=1e-9)
 
 
-def test_stage_fit_recovers_an_odd_polynomial():
-    terms = {(1, 0): 22e-3, (0, 1): 1.24e-3, (3, 0): 0.4, (2, 1): 0.06, (1, 2): -5e-3, (0, 3): -1e-4,
-             (0, 5): -2e-3, (1, 4): 0.03}
-    v1, vo = np.meshgrid(np.linspace(-0.03, 0.03, 41), np.linspace(-0.3, 0.3, 41))
-    current = sum(k * v1 ** i * vo ** j for (i, j), k in terms.items())
-    linear, stage = fit.fit_stage(v1.ravel(), vo.ravel(), current.ravel(), 0.03, 0.3)
-    assert linear[(1, 0)] == pytest.approx(22e-3, rel=1e-6)
-    assert linear[(0, 1)] == pytest.approx(1.24e-3, rel=1e-6)
-    for power in ((3, 0), (2, 1), (1, 2), (0, 3), (0, 5), (1, 4)):
-        assert stage.terms[power] == pytest.approx(terms[power], rel=1e-5, abs=1e-9), power
+def sweep_grid(function, span_x, span_y, points=41):
+    x, y = np.meshgrid(np.linspace(-span_x, span_x, points), np.linspace(-span_y, span_y, points), indexing="ij")
+    return x.ravel(), y.ravel(), function(x, y).ravel()
 
 
-def test_stage_fit_rejects_an_even_transfer():
-    v1, vo = np.meshgrid(np.linspace(-0.03, 0.03, 21), np.linspace(-0.3, 0.3, 21))
-    current = 22e-3 * v1 + 1e-3 * vo ** 2
-    with pytest.raises(tia.ModelError, match="odd polynomial"):
-        fit.fit_stage(v1.ravel(), vo.ravel(), current.ravel(), 0.03, 0.3)
+def square_law(gate, drain):
+    # a device in saturation with output conductance, about 22 mS and 1 mS at the operating point
+    return 22e-3 * gate + 0.06 * gate ** 2 + 1e-3 * drain + 5e-4 * drain ** 3
+
+
+def test_table_follows_its_sweep_between_grid_points():
+    x, y, current = sweep_grid(square_law, 0.2, 0.47)
+    order = np.random.default_rng(7).permutation(x.size)
+    stage = fit.table_from_sweep(x[order], y[order], current[order])
+    assert stage.slopes == pytest.approx((22e-3, 1e-3), rel=1e-6)
+    probe = np.array([0.013, -0.077, 0.151]), np.array([0.31, -0.022, -0.4])
+    assert stage.current(*probe) == pytest.approx(square_law(*probe), rel=1e-9, abs=1e-12)
+    assert stage.nonlinear(*probe) == pytest.approx(0.06 * probe[0] ** 2 + 5e-4 * probe[1] ** 3, rel=1e-6)
+    assert stage.share(np.array([0.1]), np.array([-0.47])) == pytest.approx(1.0)
+
+
+def test_table_rejects_a_gappy_or_shifted_grid():
+    x, y, current = sweep_grid(square_law, 0.2, 0.47)
+    with pytest.raises(tia.ModelError, match="full grid"):
+        fit.table_from_sweep(x[1:], y[1:], current[1:])
+    with pytest.raises(tia.ModelError, match="centred"):
+        fit.table_from_sweep(x + 0.01, y, current)
+
+
+def test_table_rejects_a_grid_too_coarse_for_its_sweep():
+    # a knee sharper than the grid's steps
+    x, y, current = sweep_grid(lambda gate, drain: 1e-3 * np.tanh(drain / 0.004), 0.2, 0.47)
+    with pytest.raises(tia.ModelError, match="too coarse"):
+        fit.table_from_sweep(x, y, current)
 
 
 def test_noise_fit_recovers_its_terms():
@@ -272,6 +358,18 @@ def test_short_noise_file_fails():
     with pytest.raises(READ_ERRORS, match="rows"):
         fit.read_sweep(os.path.join(CASES, "model_noise_short.txt"), ["input", "output"], least=20,
                        complex_values=False)
+
+
+def test_common_mode_files_need_one_scale(tmp_path):
+    freq = np.logspace(3, 9, 121)
+    columns = [freq, np.ones_like(freq)] * 4
+    np.savetxt(tmp_path / "cm_output.txt", np.column_stack(columns))
+    np.savetxt(tmp_path / "cm_cmc.txt", np.column_stack(columns)[:-1])
+    with pytest.raises(tia.ModelError, match="one rising frequency scale"):
+        fit.read_common_mode(tmp_path / "cm_output.txt", tmp_path / "cm_cmc.txt")
+    np.savetxt(tmp_path / "cm_cmc.txt", np.column_stack(columns))
+    common = fit.read_common_mode(tmp_path / "cm_output.txt", tmp_path / "cm_cmc.txt")
+    assert common.at([1e6])[1, 1] == pytest.approx([1 + 1j])
 
 
 def test_missing_result_file_fails():

@@ -31,10 +31,17 @@ BAND = (0.1e6, 2.1e6)
 
 # output-stage sweep: the gate's half width, and the drain's, which puts VSS
 # at the model's valid share of it
-SPAN_GATE = 0.2
+SPAN_GATE = 0.3
+
+# feedback-network sweep: the input end's half width
+SPAN_INPUT = 0.05
+
+# GAIN 00 to 11 as the deck parameter gain; 0 is the specification's step
+STEPS = (0, 1, 2, 3)
 
 OPERATING_POINT = ["op_out_cm", "op_in_cm", "op_stage1_cm", "op_cmc"]
 HALF = ["x", "v1", "vz", "vo", "icore"]
+AC_VECTORS = HALF + ["network_a", "network_b"]
 
 # ngspice -b exits 0 after errors in the control section, so its log is read too
 FAILURE = re.compile(r"^.*(\bError\b|[Tt]imestep too small|aborted|singular matrix).*$", re.M)
@@ -75,45 +82,112 @@ def environment():
 
 
 # Fit
-def fit_core(folder, header, netlist):
-    """Every element of the model, from the bench's own block runs at this corner."""
-    log = simulate(folder, "small_signal", decks.small_signal(header, netlist))
-    op = fit.read_values(log, OPERATING_POINT)
-    freq, driven = fit.read_sweep(folder / "ac_input.txt", HALF + ["feedback"], least=100)
-    check, loaded = fit.read_sweep(folder / "ac_output.txt", HALF, least=100)
-    if check.size != freq.size or np.any(check != freq):
-        raise ModelError("the two AC runs have different frequencies")
+def read_operating_points(log):
+    """The operating point of every step; the switches sit at the virtual ground, so they must not move it."""
+    points = {}
+    for step in STEPS:
+        names = [f"{name}_gain{step}" for name in OPERATING_POINT]
+        values = fit.read_values(log, names)
+        points[step] = {name: values[f"{name}_gain{step}"] for name in OPERATING_POINT}
+    for step in STEPS[1:]:
+        shift = max(abs(points[step][name] - points[0][name]) for name in OPERATING_POINT)
+        if shift > 1e-3:
+            raise ModelError(f"GAIN step {step} moves the operating point by {shift * 1e3:.3g} mV")
+    return points[0]
 
-    # linear model; the mixer source puts -1 A into the half circuit's input
-    feedback = fit.fit_feedback(freq, driven["feedback"])
+
+def read_runs(folder, step):
+    freq, driven = fit.read_sweep(folder / f"ac_input_gain{step}.txt", AC_VECTORS, least=100)
+    check, loaded = fit.read_sweep(folder / f"ac_output_gain{step}.txt", AC_VECTORS, least=100)
+    if check.size != freq.size or np.any(check != freq):
+        raise ModelError(f"the AC runs of step {step} have different frequencies")
+    return freq, driven, loaded
+
+
+def feedback_network(freq, driven, loaded):
+    """Rf || Cf from the current out of the input end with the output end driven, and each end's shunt to ground.
+
+    With one end driven and the other held, what the driven end gives less
+    what the held end takes goes to ground at the driven end.
+    """
+    feedback = fit.fit_feedback(freq, driven["network_b"])
+    # the switches' transcapacitances leave it about 1.5% off reciprocal at 30 MHz
+    reverse = np.max(np.abs(loaded["network_a"] / driven["network_b"] - 1)[freq <= 10e6])
+    if reverse > 0.01:
+        raise ModelError(f"the lone network is {100 * reverse:.2g}% off reciprocal below 10 MHz")
+    output_shunt = fit.fit_shunt(freq, -driven["network_a"] - driven["network_b"])
+    input_shunt = fit.fit_shunt(freq, -loaded["network_b"] - loaded["network_a"])
+    return feedback, input_shunt, output_shunt
+
+
+def zt_error(core, freq, driven):
+    """Largest relative distance of the model's Zt from the AC run, 1 kHz to 10 MHz."""
+    inside = (freq >= 1e3) & (freq <= 10e6)
+    return np.max(np.abs(tia.transimpedance(core, freq[inside]) / (2 * driven["vo"][inside]) - 1))
+
+
+def fit_core(folder, header, netlist):
+    """Every element of the model, from the bench's own block runs at this corner, with the core at each step.
+
+    The OTA, the mixer and the nonlinear parts (output stage, first stage,
+    the stage-1 node's charge and the CMFB) come from GAIN 00. Each step
+    has its own feedback network (linear fit and DC table), the change of the
+    network's shunts to ground (which the OTA's Cin and C2 hold at GAIN 00),
+    its own common-mode response and its own noise.
+    """
+    log = simulate(folder, "small_signal", decks.small_signal(header, netlist, STEPS))
+    op = read_operating_points(log)
+
+    # linear model at GAIN 00; the mixer source puts -1 A into the half circuit's input
+    freq, driven, loaded = read_runs(folder, 0)
+    feedback, input_shunt, output_shunt = feedback_network(freq, driven, loaded)
     mixer = fit.fit_mixer(freq, [(driven, -1.0), (loaded, 0.0)])
     ota = fit.fit_ota(freq, [(driven, 0.0), (loaded, 1.0)], feedback)
     core = tia.Core(ota, feedback, mixer)
 
-    # how well the linear model follows the transistors from 1 kHz to 10 MHz
-    inside = (freq >= 1e3) & (freq <= 10e6)
-    zt_error = np.max(np.abs(tia.transimpedance(core, freq[inside]) / (2 * driven["vo"][inside]) - 1))
-    if zt_error > 0.02:
-        raise ModelError(f"model Zt is {100 * zt_error:.2g}% off the AC run below 10 MHz")
-
     # output stage and CMFB, swept to the rails and a little past
     span_drain = op["op_out_cm"] / tia.VALID_SHARE
     simulate(folder, "output_stage", decks.output_stage(header, netlist, op, SPAN_GATE, span_drain))
-    _, sweep = fit.read_sweep(folder / "stage.txt", ["gate", "drain", "sensen", "stage", "cmfb"],
+    _, sweep = fit.read_sweep(folder / "stage.txt", ["gate", "drain", "sensen", "stage", "first", "cmfb"],
                               least=(2 * decks.STAGE_STEPS + 1) ** 2, complex_values=False)
     gate = sweep["gate"] - op["op_stage1_cm"]
     drain = sweep["drain"] - op["op_out_cm"]
     core.stage = fit.table_from_sweep(gate, drain, sweep["stage"])
+    core.first = fit.table_from_sweep(gate, drain, sweep["first"])
     core.cmfb = fit.table_from_sweep(drain, sweep["sensen"] - op["op_out_cm"], sweep["cmfb"])
     gm6 = core.stage.slopes[0]
     if abs(gm6 / ota.gm6 - 1) > 0.05:
         raise ModelError(f"gm6 is {gm6 * 1e3:.4g} mS at DC against {ota.gm6 * 1e3:.4g} mS in the AC fit")
-    core.common = fit.read_common_mode(folder / "cm_output.txt", folder / "cm_cmc.txt", least=100)
+    log = simulate(folder, "gate_charge", decks.gate_charge(header, netlist, op, SPAN_GATE, span_drain))
+    core.charge = fit.gate_charge_table(log)
 
-    # noise
-    noise_freq, noise = fit.read_sweep(folder / "noise.txt", ["input", "output"], least=20, complex_values=False)
-    core.noise = fit.fit_noise(core, noise_freq, noise["input"])
-    return core, op, zt_error
+    # each step's feedback network in DC, over the input's swing and the output's
+    simulate(folder, "network", decks.network_sweep(header, netlist, op, SPAN_INPUT, span_drain, STEPS))
+    _, sweep = fit.read_sweep(folder / "network.txt", ["input", "across"] + [f"network_{step}" for step in STEPS],
+                              least=(2 * decks.STAGE_STEPS + 1) ** 2, complex_values=False)
+    networks = {step: fit.table_from_sweep(sweep["input"] - op["op_in_cm"], sweep["across"], sweep[f"network_{step}"])
+                for step in STEPS}
+    core.network = networks[0]
+
+    # each step: its network, common mode and noise, and how well its Zt follows the transistors
+    cores, errors = {}, {}
+    for step in STEPS:
+        if step:
+            freq, driven, loaded = read_runs(folder, step)
+            network, step_input, step_output = feedback_network(freq, driven, loaded)
+            cores[step] = core.with_feedback(network, step_input - input_shunt, step_output - output_shunt,
+                                             networks[step])
+        else:
+            cores[step] = core
+        cores[step].common = fit.read_common_mode([folder / f"cm_{name}_gain{step}.txt"
+                                                   for name in fit.COMMON_SOURCES], least=100)
+        noise_freq, noise = fit.read_sweep(folder / f"noise_gain{step}.txt", ["input", "output"], least=20,
+                                           complex_values=False)
+        cores[step].noise = fit.fit_noise(cores[step], noise_freq, noise["input"])
+        errors[step] = zt_error(cores[step], freq, driven)
+        if errors[step] > 0.02:
+            raise ModelError(f"model Zt at step {step} is {100 * errors[step]:.2g}% off the AC run below 10 MHz")
+    return cores, op, errors
 
 
 def load_line(core):
@@ -131,8 +205,8 @@ def load_line_terms(core, slope, swing=0.15):
 
 
 # Transistor runs
-def transistor_im3(folder, header, netlist, amplitude, name="two_tone"):
-    simulate(folder, name, decks.two_tone(header, netlist, amplitude, LOW, HIGH, *WINDOW, name))
+def transistor_im3(folder, header, netlist, amplitude, name="two_tone", step=0):
+    simulate(folder, name, decks.two_tone(header, netlist, amplitude, LOW, HIGH, *WINDOW, name, step))
     time, value = measure.read_columns(folder / f"{name}.txt", 2, least=1000)
     im3, tones, _ = measure.im3_dbc(time, value, LOW, HIGH, *WINDOW)
     for tone in tones:
@@ -224,6 +298,31 @@ def check_level(folder, header, netlist, values):
     values["dr_im3_error_db"] = abs(values["dr_im3_dbc"] - transistor)
 
 
+def step_figures(core, step, transistor, error):
+    """The figures of one lower gain step, each named with the step."""
+    model_im3, _ = tia.im3(core, LOW, HIGH, AMPLITUDE)
+    sweep = np.logspace(3, 9, 601)
+    crossover, margin = measure.phase_margin(sweep, tia.loop_gain(core, sweep))
+    dr, level, noise = dynamic_range(core)
+    name = f"gain{step}"
+    return {
+        f"im3_model_{name}_dbc": model_im3,
+        f"im3_transistor_{name}_dbc": transistor,
+        f"im3_error_{name}_db": abs(model_im3 - transistor),
+        f"zt_1m_{name}_kohm": abs(tia.transimpedance(core, [1e6])[0]) / 1e3,
+        f"zt_fit_error_{name}_pct": 100 * error,
+        f"rf_{name}_kohm": core.feedback.resistance / 1e3,
+        f"cf_{name}_pf": core.feedback.capacitance * 1e12,
+        f"loop_gain_1400k_{name}_db": 20 * math.log10(abs(tia.loop_gain(core, [1.4e6])[0])),
+        f"loop_crossover_{name}_mhz": crossover / 1e6,
+        f"loop_pm_{name}_deg": margin,
+        f"in_1m_{name}_parthz": tia.input_noise(core, [1e6])[0] * 1e12,
+        f"out_noise_band_{name}_uv": noise * 1e6,
+        f"dr_tone_{name}_mv": level * 1e3,
+        f"dr_{name}_db": dr,
+    }
+
+
 def cpu_seconds():
     times = os.times()
     return times.user + times.system + times.children_user + times.children_system
@@ -232,26 +331,30 @@ def cpu_seconds():
 def main():
     try:
         header, netlist, folder = environment()
-        core, op, zt_error = fit_core(folder, header, netlist)
-        transistor = transistor_im3(folder, header, netlist, AMPLITUDE)
+        cores, op, errors = fit_core(folder, header, netlist)
+        transistor = {step: transistor_im3(folder, header, netlist, AMPLITUDE, f"two_tone_gain{step}", step)
+                      for step in STEPS}
         tau = wake_time_constant(folder, header, netlist)
-        values = figures(core, op, zt_error, transistor, tau)
+        values = figures(cores[0], op, errors[0], transistor[0], tau)
         check_level(folder, header, netlist, values)
+        for step in STEPS[1:]:
+            values.update(step_figures(cores[step], step, transistor[step], errors[step]))
     except (ModelError, measure.MeasureError) as error:
         raise SystemExit(f"model: {error}") from None
+    values["im3_error_steps_db"] = max(values[f"im3_error_gain{step}_db"] for step in STEPS[1:])
     values["cpu_s"] = cpu_seconds()
 
     for name, value in values.items():
         print(f"{name} = {value:.5g}")
 
-    # the fitted model, for the records made from this run
+    # the fitted model at each step, for the records made from this run
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "finished": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
-        "core": core.as_dict(),
+        "steps": {str(step): cores[step].as_dict() for step in STEPS},
         "figures": values,
     }
-    (folder / "model_fit.json").write_text(json.dumps(record, indent=1, default=float))
+    (folder / "model_fit.json").write_text(json.dumps(record, default=float))
 
 
 if __name__ == "__main__":

@@ -61,19 +61,34 @@ def read_sweep(path, names, least=2, complex_values=True):
 
 # Feedback network
 def fit_feedback(freq, admittance):
-    """Rf and Cf of Y = 1/Rf + j w Cf, from the lone network's AC run."""
+    """Rf and Cf of Y = 1/Rf + j w Cf, from the lone network's AC run (the current out of its input end).
+
+    The fit is relative, so that Rf holds at DC. It must follow the run within
+    2% up to 30 MHz, which holds the IM3 products and most of the loop's
+    crossover, and within 10% up to the fit band's end: the Ron of the
+    step-11 Cf switch adds 3% at 100 MHz at tt and 7% at ss_cold.
+    """
     band = (freq >= FIT_LOW) & (freq <= FIT_HIGH)
-    omega = 2 * math.pi * freq[band]
+    s = 2j * math.pi * freq[band]
     y = admittance[band]
-    conductance = np.mean(y.real)
-    capacitance = np.sum(y.imag * omega) / np.sum(omega ** 2)
+    conductance, capacitance = least_squares([np.ones_like(s), s], y, np.abs(y))
     if conductance <= 0 or capacitance <= 0:
         raise ModelError(f"feedback network fit gives G = {conductance:.3g} S, C = {capacitance:.3g} F")
-    model = conductance + 1j * omega * capacitance
-    error = np.max(np.abs(model - y) / np.abs(y))
-    if error > 0.02:
-        raise ModelError(f"feedback network is not Rf || Cf within 2% (worst {100 * error:.2g}%)")
+    error = np.abs((conductance + s * capacitance) / y - 1)
+    low = freq[band] <= 30e6
+    if error[low].max() > 0.02 or error.max() > 0.1:
+        raise ModelError(f"feedback network is not Rf || Cf within 2% below 30 MHz and 10% below 100 MHz "
+                         f"(worst {100 * error[low].max():.2g}% and {100 * error.max():.2g}%)")
     return Feedback(1 / conductance, capacitance)
+
+
+def fit_shunt(freq, admittance, top=30e6):
+    """Capacitance to ground of one end of the lone network, as the mean of Im(Y) / w up to `top`."""
+    band = (freq >= FIT_LOW) & (freq <= top)
+    capacitance = np.mean(admittance[band].imag / (2 * math.pi * freq[band]))
+    if not capacitance > 0:
+        raise ModelError(f"feedback network shunt fit gives {capacitance:.3g} F")
+    return capacitance
 
 
 # OTA in its loop
@@ -184,17 +199,53 @@ def table_from_sweep(x, y, current, tolerance=2e-3):
     return tia.Table(rows.tolist(), columns.tolist(), grid.tolist())
 
 
-def read_common_mode(output_path, cmc_path, least=50):
-    """The common-mode responses that wrdata wrote for 1 A into the outputs and 1 A into cmc."""
+def gate_charge_table(path):
+    """The stage-1 node's charge against gate and drain deviations, from the two sweeps of its derivatives.
+
+    Each sweep's derivative is integrated from the operating point, and the
+    charge is taken as the sum of the two, which holds while the gate moves
+    little: its capacitance changes by some 4 pF/V with the gate against
+    0.2 pF/V with the drain above the triode edge.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: can't be read ({error.strerror})") from None
+    sweeps = {}
+    for driven in ("gate", "drain"):
+        rows = re.findall(rf"^{driven}_charge\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M)
+        try:
+            values = np.array(rows, float)
+        except ValueError:
+            raise ModelError(f"{path}: a {driven} charge line is not numbers") from None
+        if len(rows) < 9 or not np.all(np.isfinite(values)):
+            raise ModelError(f"{path}: {len(rows)} {driven} charge lines, expected at least 9")
+        axis = values[:, 0 if driven == "gate" else 1]
+        if np.any(np.diff(axis) <= 0) or not np.any(np.abs(axis) < 1e-6 * np.ptp(axis)):
+            raise ModelError(f"{path}: the {driven} sweep does not rise through the operating point")
+        charge = np.concatenate([[0], np.cumsum(np.diff(axis) * (values[1:, 2] + values[:-1, 2]) / 2)])
+        sweeps[driven] = axis, charge - np.interp(0, axis, charge)
+    (gate, from_gate), (drain, from_drain) = sweeps["gate"], sweeps["drain"]
+    return tia.Table(gate.tolist(), drain.tolist(), (from_gate[:, None] + from_drain[None, :]).tolist())
+
+
+COMMON_SOURCES = ("output", "cmc", "stage1", "input")
+
+
+def read_common_mode(paths, least=50):
+    """The common-mode responses that wrdata wrote for 1 A into the outputs, cmc, the stage-1 nodes and the inputs."""
     tables = []
-    for path in (output_path, cmc_path):
-        freq, values = read_sweep(path, ["stage1", "output"], least=least)
-        tables.append((freq, np.column_stack([values["stage1"].real, values["stage1"].imag,
-                                              values["output"].real, values["output"].imag])))
-    (freq, from_output), (check, from_cmc) = tables
-    if check.size != freq.size or np.any(check != freq) or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+    for path in paths:
+        freq, values = read_sweep(path, ["stage1", "output", "input"], least=least)
+        tables.append((freq, np.column_stack([part for name in ("stage1", "output", "input")
+                                              for part in (values[name].real, values[name].imag)]).tolist()))
+    freq = tables[0][0]
+    for check, _ in tables[1:]:
+        if check.size != freq.size or np.any(check != freq):
+            raise ModelError("the common-mode runs do not share one rising frequency scale")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
         raise ModelError("the common-mode runs do not share one rising frequency scale")
-    return tia.CommonMode(freq.tolist(), from_output.tolist(), from_cmc.tolist())
+    return tia.CommonMode(freq.tolist(), *(rows for _, rows in tables))
 
 
 # Noise

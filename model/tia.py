@@ -123,23 +123,27 @@ class CommonMode:
     """Common-mode response of the closed core, from AC runs of its transistors.
 
     Each row of from_output holds, at the frequency of the same row of freq,
-    the common mode of stage 1 and of the outputs (real and imaginary parts)
-    for 1 A into each output; from_cmc the same for 1 A into cmc. Between the
-    rows we interpolate in log f, and below the first row we take the first.
+    the common modes of stage 1, of the outputs and of the inputs (real and
+    imaginary parts) for 1 A into each output; from_cmc the same for 1 A into
+    cmc, from_stage1 for 1 A into each stage-1 node and from_input for 1 A
+    into each input. Between the rows we interpolate in log f, and below the
+    first row we take the first.
     """
     freq: list
     from_output: list
     from_cmc: list
+    from_stage1: list
+    from_input: list
 
     def at(self, freq):
-        """Responses at freq, shape (2, 2, n): [stage 1, output] by [from the outputs, from cmc]."""
+        """Responses at freq, shape (3, 4, n): [stage 1, output, input] by [from the outputs, cmc, stage 1, the inputs]."""
         table = np.asarray(self.freq, float)
         where = np.log(np.clip(np.asarray(freq, float), table[0], table[-1]))
         grid = np.log(table)
-        response = np.zeros((2, 2, where.size), complex)
-        for source, rows in enumerate((self.from_output, self.from_cmc)):
+        response = np.zeros((3, 4, where.size), complex)
+        for source, rows in enumerate((self.from_output, self.from_cmc, self.from_stage1, self.from_input)):
             rows = np.asarray(rows, float)
-            for node in range(2):
+            for node in range(3):
                 response[node, source] = (np.interp(where, grid, rows[:, 2 * node])
                                           + 1j * np.interp(where, grid, rows[:, 2 * node + 1]))
         return response
@@ -159,16 +163,23 @@ class Noise:
 
 @dataclass
 class Core:
-    """The half circuit with its nonlinear parts.
+    """The half circuit with its nonlinear parts, each a table of one side's static current or charge.
 
-    stage is one output stage's current drawn from its output against its
-    gate (a stage-1 node) and its drain (an output), the same on both sides;
-    cmfb is the current that the CMFB draws from cmc against the two outputs.
+    stage is the current that an output stage draws from its output, and
+    first the current that a first stage draws from its stage-1 node, both
+    against the stage-1 node (gate) and output (drain) deviations of that
+    side; charge is the stage-1 node's charge on the same grid. network is the
+    current through one feedback network from output to input against the
+    input's deviation and the voltage across the network. cmfb is the current
+    that the CMFB draws from cmc against the two outputs.
     """
     ota: Ota
     feedback: Feedback
     mixer: Mixer
     stage: Table = None
+    first: Table = None
+    charge: Table = None
+    network: Table = None
     cmfb: Table = None
     common: CommonMode = None
     noise: Noise = None
@@ -181,14 +192,14 @@ class Core:
         def table(item):
             return Table(**item) if item else None
         return cls(Ota(**data["ota"]), Feedback(**data["feedback"]), Mixer(**data["mixer"]),
-                   table(data.get("stage")), table(data.get("cmfb")),
+                   *(table(data.get(name)) for name in ("stage", "first", "charge", "network", "cmfb")),
                    CommonMode(**data["common"]) if data.get("common") else None,
                    Noise(**data["noise"]) if data.get("noise") else None)
 
-    def with_feedback(self, feedback, input_shunt=0.0, output_shunt=0.0):
+    def with_feedback(self, feedback, input_shunt=0.0, output_shunt=0.0, network=None):
         """The core with another feedback network; the shunts are what it adds to ground at the input and output."""
         ota = replace(self.ota, cin=self.ota.cin + input_shunt, c2=self.ota.c2 + output_shunt)
-        return replace(self, ota=ota, feedback=feedback)
+        return replace(self, ota=ota, feedback=feedback, network=network)
 
 
 # Nodal matrices
@@ -335,8 +346,8 @@ def to_phasors(signal):
 class Balance:
     """Steady state of the core under a set of tones, as phasors at every multiple of base up to half the samples.
 
-    voltages holds the half circuit's nodes; stage1_cm and output_cm the
-    common-mode deviations. share is the largest excursion of an output stage
+    voltages holds the half circuit's nodes; stage1_cm and output_cm two of
+    the common-mode deviations. share is the largest excursion of an output stage
     or of the CMFB's inputs as a share of its swept range, pair the largest
     input swing as a share of PAIR_SPAN. evaluations counts the passes
     through the nonlinear parts that the solver took.
@@ -362,12 +373,12 @@ class Balance:
 def balance(core, freqs, currents):
     """Harmonic balance of the half circuit and its common mode for tones of input current.
 
-    The unknowns are one period of v1, vo and the two common modes. From them
-    each output stage's current is taken at its own gate and drain (stage-1
-    common mode plus or minus v1, output common mode plus or minus vo). The
-    difference of the two sides' nonlinear currents leaves the half circuit's
-    output, whose linear network is solved at every harmonic of the tones'
-    common base; their mean, and the CMFB's nonlinear current, drive the
+    The unknowns are one period of x, v1 and vo and of the common modes of
+    stage 1, the outputs and the inputs. Each side's nonlinear parts are
+    taken at that side's own voltages (common mode plus or minus the half
+    circuit's), and the difference of the two sides' currents drives the half
+    circuit, whose linear network is solved at every harmonic of the tones'
+    common base, while their mean, and the CMFB's current, drive the
     common-mode response. Newton's method with a Krylov solver closes the
     loop; a plain fixed point does not settle near the rails, where the
     harmonics above the loop's bandwidth see the output stage's full swing.
@@ -376,42 +387,68 @@ def balance(core, freqs, currents):
     samples = 1 << max(10, math.ceil(math.log2(16 * max(freqs) / base)))
     bins = samples // 2 + 1
     grid = np.arange(bins) * base
+    s = 2j * math.pi * grid
     transfer = np.linalg.inv(admittance(core, grid))
     drive = np.zeros((bins, 4), complex)
     for freq, current in zip(freqs, currents):
         drive[int(round(freq / base)), INPUT] += current
     linear = np.einsum("fij,fj->fi", transfer, drive)
-    into_output = transfer[:, :, OUTPUT]
     response = core.common.at(grid) if core.common else None
-    start = np.array([to_time(linear[:, STAGE1], samples), to_time(linear[:, OUTPUT], samples),
-                      np.zeros(samples), np.zeros(samples)])
+    observed = (INPUT, STAGE1, OUTPUT)
+    start = np.zeros((6, samples))
+    for row, node in enumerate(observed):
+        start[row] = to_time(linear[:, node], samples)
     evaluations = 0
 
-    def nonlinear_currents(waves):
-        v1, vo, c1, co = waves
-        side_p = core.stage.nonlinear(c1 + v1, co + vo)
-        side_n = core.stage.nonlinear(c1 - v1, co - vo)
-        control = core.cmfb.nonlinear(co + vo, co - vo) if response is not None and core.cmfb else np.zeros(samples)
-        return to_phasors((side_p - side_n) / 2), to_phasors((side_p + side_n) / 2), to_phasors(control)
+    def sides(part, waves, scale=1):
+        """Phasors of the half-difference and the mean of a per-side part, each side at its own voltages."""
+        x, v1, vo, c1, co, ci = waves
+        if part is core.network:
+            side_p = part.nonlinear(ci + x, co + vo - ci - x)
+            side_n = part.nonlinear(ci - x, co - vo - ci + x)
+        else:
+            side_p = part.nonlinear(c1 + v1, co + vo)
+            side_n = part.nonlinear(c1 - v1, co - vo)
+        return scale * to_phasors((side_p - side_n) / 2), scale * to_phasors((side_p + side_n) / 2)
+
+    def injections(waves):
+        """Currents into the half circuit's nodes and the common-mode sources, at every harmonic."""
+        into = np.zeros((bins, 4), complex)
+        common = np.zeros((4, bins), complex)
+        for part, node, source, scale in ((core.stage, OUTPUT, 0, 1), (core.first, STAGE1, 2, 1),
+                                          (core.charge, STAGE1, 2, s)):
+            if part is not None:
+                difference, mean = sides(part, waves, scale)
+                into[:, node] -= difference
+                common[source] -= mean
+        if core.network is not None:
+            difference, mean = sides(core.network, waves)
+            into[:, OUTPUT] -= difference
+            into[:, INPUT] += difference
+            common[0] -= mean
+            common[3] += mean
+        if core.cmfb is not None:
+            x, v1, vo, c1, co, ci = waves
+            common[1] -= to_phasors(core.cmfb.nonlinear(co + vo, co - vo))
+        return into, common
 
     def image(waves):
         nonlocal evaluations
         evaluations += 1
-        difference, common, control = nonlinear_currents(waves)
-        result = [start[0] + to_time(-into_output[:, STAGE1] * difference, samples),
-                  start[1] + to_time(-into_output[:, OUTPUT] * difference, samples)]
-        if response is None:
-            return np.array(result + [np.zeros(samples)] * 2)
-        for node in range(2):
-            result.append(to_time(-response[node, 0] * common - response[node, 1] * control, samples))
+        into, common = injections(waves)
+        voltages = np.einsum("fij,fj->fi", transfer, into)
+        result = [start[row] + to_time(voltages[:, node], samples) for row, node in enumerate(observed)]
+        for node in range(3):
+            result.append(to_time(np.einsum("sf,sf->f", response[node], common), samples) if response is not None
+                          else np.zeros(samples))
         return np.array(result)
 
     waves = start
-    if core.stage:
-        scale = np.max(np.abs(start[1]))
+    if any(part is not None for part in (core.stage, core.first, core.charge, core.network)):
+        scale = np.max(np.abs(start[2]))
 
         def residual(flat):
-            waves = flat.reshape(4, samples)
+            waves = flat.reshape(6, samples)
             return (waves - image(waves)).ravel() / scale
         flat = start.ravel()
         if np.max(np.abs(residual(flat))) > BALANCE_TOLERANCE:
@@ -421,19 +458,18 @@ def balance(core, freqs, currents):
                                          method="lgmres")
             except (NoConvergence, ValueError, FloatingPointError) as error:
                 raise ModelError(f"harmonic balance does not settle ({type(error).__name__})") from None
-        waves = flat.reshape(4, samples)
+        waves = flat.reshape(6, samples)
 
-    difference, common, control = nonlinear_currents(waves) if core.stage else (np.zeros(bins),) * 3
-    voltages = linear - into_output * difference[:, None]
-    stage1_cm, output_cm = to_phasors(waves[2]), to_phasors(waves[3])
-    v1, vo, c1, co = waves
+    into, _ = injections(waves)
+    voltages = linear + np.einsum("fij,fj->fi", transfer, into)
+    x, v1, vo, c1, co, ci = waves
     share = 0.0
     if core.stage:
         share = max(core.stage.share(c1 + v1, co + vo), core.stage.share(c1 - v1, co - vo))
-        if response is not None and core.cmfb:
-            share = max(share, core.cmfb.share(co + vo, co - vo))
-    pair = np.max(np.abs(to_time(voltages[:, INPUT], samples))) / PAIR_SPAN
-    return Balance(base, voltages, stage1_cm, output_cm, share, pair, evaluations)
+    if core.cmfb and response is not None:
+        share = max(share, core.cmfb.share(co + vo, co - vo))
+    pair = np.max(np.abs(x)) / PAIR_SPAN
+    return Balance(base, voltages, to_phasors(c1), to_phasors(co), share, pair, evaluations)
 
 
 # Tones through the core
@@ -456,31 +492,39 @@ def im3(core, low, high, amplitude, check_span=True):
     return 20 * math.log10(np.max(np.abs(products)) / np.mean(np.abs(tones))), result.share
 
 
-def level_for_im3(core, low, high, target_dbc, start=0.2, growth=1.05, steps=12):
+def level_for_im3(core, low, high, target_dbc, start=0.2, growth=1.05, steps=14):
     """Tone amplitude at which the model's IM3 reaches `target_dbc`.
 
-    The level rises from `start` by `growth` until IM3 reaches the target,
-    then bisection (in log) closes on it. A level that the model can't take
-    (past its swept range, or a balance that does not settle) before the
-    target stops the search with the reason.
+    The level rises from `start` by `growth` until IM3 reaches the target or
+    the model can't take the level (past its swept range, or a balance that
+    does not settle), and bisection (in log) then closes on the first of the
+    two. Near the output stage's current limit IM3 climbs some 4 dB per 1% of
+    level, so the target can lie just short of where the range ends. If the
+    range ends first, the search stops with the reason.
     """
-    if im3(core, low, high, start)[0] >= target_dbc:
-        raise ModelError(f"IM3 is above {target_dbc} dBc already at {start:.3g} V")
-    bottom = start
-    while True:
-        top = bottom * growth
+    def state(level):
         try:
-            if im3(core, low, high, top)[0] >= target_dbc:
-                break
+            return im3(core, low, high, level)[0] >= target_dbc
         except ModelError as error:
-            raise ModelError(f"IM3 stays under {target_dbc} dBc up to {bottom:.3g} V; above it {error}") from None
-        bottom = top
+            return error
+
+    first = state(start)
+    if first is not False:
+        raise ModelError(f"IM3 is not under {target_dbc} dBc at {start:.3g} V ({first or 'above it'})")
+    bottom, top = start, start * growth
+    found = state(top)
+    while found is False:
+        bottom, top = top, top * growth
+        found = state(top)
     for _ in range(steps):
         middle = math.sqrt(bottom * top)
-        if im3(core, low, high, middle)[0] < target_dbc:
+        result = state(middle)
+        if result is False:
             bottom = middle
         else:
-            top = middle
+            top, found = middle, result
+    if found is not True:
+        raise ModelError(f"IM3 stays under {target_dbc} dBc up to {bottom:.4g} V; above it {found}")
     return math.sqrt(bottom * top)
 
 

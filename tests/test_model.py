@@ -178,8 +178,9 @@ def test_common_mode_of_an_even_stage_by_hand():
     core = typical_core()
     a2, resistance = 1e-3, 100.0
     core.stage = table(lambda gate, drain: a2 * drain ** 2, 0.05, 0.3)
-    flat = [[0.0, 0.0, resistance, 0.0]] * 2
-    core.common = tia.CommonMode([1e3, 1e9], flat, [[0.0] * 4] * 2)
+    flat = [[0.0, 0.0, resistance, 0.0, 0.0, 0.0]] * 2
+    none = [[0.0] * 6] * 2
+    core.common = tia.CommonMode([1e3, 1e9], flat, none, none, none)
     result = tia.balance(core, [1.0e6, 1.2e6], tia.tone_currents(core, [1.0e6, 1.2e6], 0.2))
     vo = np.abs(result.output([1.0e6, 1.2e6]))
     assert result.output_cm[0].real == pytest.approx(-resistance * a2 * vo.mean() ** 2, rel=1e-3)
@@ -194,12 +195,15 @@ def test_common_mode_of_an_even_stage_by_hand():
 
 
 def test_common_mode_response_interpolates_in_log_frequency():
-    rows = [[1.0, 0.0, 2.0, -1.0], [3.0, 0.0, 4.0, -3.0]]
-    common = tia.CommonMode([1e3, 1e5], rows, [[0.0] * 4] * 2)
+    rows = [[1.0, 0.0, 2.0, -1.0, 0.0, 5.0], [3.0, 0.0, 4.0, -3.0, 0.0, 7.0]]
+    none = [[0.0] * 6] * 2
+    common = tia.CommonMode([1e3, 1e5], rows, none, rows[::-1], none)
     response = common.at([0.0, 1e4, 1e6])
     assert response[0, 0] == pytest.approx([1.0, 2.0, 3.0])
     assert response[1, 0] == pytest.approx([2 - 1j, 3 - 2j, 4 - 3j])
-    assert np.all(response[:, 1] == 0)
+    assert response[2, 0] == pytest.approx([5j, 6j, 7j])
+    assert response[0, 2] == pytest.approx([3.0, 2.0, 1.0])
+    assert np.all(response[:, 1] == 0) and np.all(response[:, 3] == 0)
 
 
 def test_model_refuses_a_swing_beyond_its_fitted_span():
@@ -362,13 +366,15 @@ def test_short_noise_file_fails():
 
 def test_common_mode_files_need_one_scale(tmp_path):
     freq = np.logspace(3, 9, 121)
-    columns = [freq, np.ones_like(freq)] * 4
-    np.savetxt(tmp_path / "cm_output.txt", np.column_stack(columns))
-    np.savetxt(tmp_path / "cm_cmc.txt", np.column_stack(columns)[:-1])
+    columns = [freq, np.ones_like(freq)] * 6
+    paths = [tmp_path / f"cm_{name}.txt" for name in fit.COMMON_SOURCES]
+    for path in paths:
+        np.savetxt(path, np.column_stack(columns))
+    np.savetxt(paths[1], np.column_stack(columns)[:-1])
     with pytest.raises(tia.ModelError, match="one rising frequency scale"):
-        fit.read_common_mode(tmp_path / "cm_output.txt", tmp_path / "cm_cmc.txt")
-    np.savetxt(tmp_path / "cm_cmc.txt", np.column_stack(columns))
-    common = fit.read_common_mode(tmp_path / "cm_output.txt", tmp_path / "cm_cmc.txt")
+        fit.read_common_mode(paths)
+    np.savetxt(paths[1], np.column_stack(columns))
+    common = fit.read_common_mode(paths)
     assert common.at([1e6])[1, 1] == pytest.approx([1 + 1j])
 
 

@@ -342,3 +342,48 @@ With the planted bias fault at ss_cold, the stage-1 span of the second-stage
 sweep came out such that ngspice's rounding of the step left the last point
 out (40 by 41 points), and the bench stopped on the short file, as it should.
 Each sweep now ends half a step past its span.
+
+Model IM3 near the rails short by 3 to 10 dB
+--------------------------------------------
+To find the -60 dBc level we first widened the second stage's odd
+polynomial to the rails and kept the one-pass products. At ss_hot with
+350 mV per tone it gave -59.8 dBc against -55.0 dBc on transistors, and
+feeding the products back (harmonic balance) only brought it to -58.3 dBc.
+Scratch runs of the model bench's two-tone on the circuit of commit 4cc4bd6
+found the rest in the common mode. Holding the stage-1 and output common
+modes with stiff sources took the transistors to -57.8 dBc at ss_hot, 350 mV,
+and from -52.3 to -63.1 dBc at ss_cold, 400 mV, where the CMFB's pairs run
+out of range. Adding the common mode to the polynomial as linear cross
+terms still left 9 of the 23 uA of product current that the output node needs
+at 1.4 MHz (ss_cold, 380 mV), because an output near VSS puts M6 in deep
+triode, where a few mV of common mode are not small. The model now holds one
+output stage's static current on a grid of its own gate and drain, evaluates
+it at each side's own voltages, and closes the common mode through the
+core's measured common-mode response. At ss_cold it gives -61.3 dBc at
+380 mV against -60.1 dBc, and the output common mode at 200 kHz within 2%.
+
+Harmonic balance stalled near the rails
+---------------------------------------
+A damped fixed point of the harmonic balance diverged at ss_cold from 400 mV
+per tone, and in the tests never settled for an output cubic of 1 A/V^3 at
+500 mV, even when it halved its step at every rise of the residual. The
+harmonics above the loop's bandwidth see the output stage's incremental
+conductance with little loop gain around it, so one pass can amplify an error
+several times. Newton's method with a Krylov solver (scipy's newton_krylov)
+settles both, in about 160 passes through the nonlinear parts for the cubic.
+
+Model IM3 at the gain steps short at ff_hot and ss_hot
+------------------------------------------------------
+After the GAIN switches landed (commit d430825), the model bench's own
+two-tone at 200 mV read -81.7, -73.0 and -58.3 dBc at ff_hot for GAIN 01, 10
+and 11, and the model -89.3, -85.4 and -71.5 dBc. Two parts were missing.
+The first stage: at ff_hot stage 1 rests at 0.225 V and swings from 0.169 to
+0.267 V at GAIN 11, so M3 and M4 leave saturation, and the transistor
+waveforms put 69 nA of product current into stage 1 that the linear model
+has no place for. The switches: at ss_hot, GAIN 10, the transistors read
+-82.0 dBc with the network as drawn, -82.0 dBc with its off branches removed
+and -85.2 dBc with its on switches shorted, since their Ron follows the input
+common mode. The model now takes the first stage's current on the output
+stage's grid and each step's network as a DC table of its input end and the
+voltage across it. The worst of the three steps then came to 1.8 dB at
+ff_hot and 0.9 dB at ss_hot.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Records made from fresh model fits, too long for CI: blockers at tt and dynamic range at every corner."""
+"""Records made from fresh model fits, too long for CI: blockers at tt and dynamic range at every corner and step."""
 
 import argparse
 import datetime
@@ -71,7 +71,10 @@ def table(header, rows):
 
 # Blockers
 def blocker_point(core, freq, current):
-    change, im3, share, pair = tia.with_blocker(core, bench.LOW, bench.HIGH, bench.AMPLITUDE, freq, current)
+    try:
+        change, im3, share, pair = tia.with_blocker(core, bench.LOW, bench.HIGH, bench.AMPLITUDE, freq, current)
+    except tia.ModelError:
+        return None
     if share > tia.VALID_SHARE or pair > 1:
         return None
     return change, im3
@@ -81,7 +84,7 @@ def blockers(args):
     fits = fresh_fits(["tt"], args.out)
     if isinstance(fits["tt"], str):
         raise RecordError(f"tt: {fits['tt']}")
-    core = tia.Core.from_dict(fits["tt"]["core"])
+    core = tia.Core.from_dict(fits["tt"]["steps"]["0"])
     figures = fits["tt"]["figures"]
     wanted = tia.tone_currents(core, [bench.LOW], bench.AMPLITUDE)[0]
 
@@ -118,18 +121,15 @@ differential each ({wanted * 1e6:.1f} uA each at the input). Blocker levels are
 peak differential input currents. The first table gives the change of the
 wanted tones' gain caused by the blocker (the worse tone, dB, negative for
 compression), the second the in-band IM3 at 0.8 and 1.4 MHz against the wanted
-tones (dBc). A point is marked "fails" past 1 dB of gain change or past
--60 dBc, and "outside" where the blocker drives the second stage beyond 90% of
-its fitted swing or the pair's input beyond 10 mV peak per half, where the
-model no longer holds (model notes, section Limits).
+tones (dBc), both at GAIN 00. A point is marked "fails" past 1 dB of gain
+change or past -60 dBc, and "outside" where the blocker takes an output below
+VSS or the pair's input beyond 10 mV peak per half, where the model no longer
+holds (model notes, section Limits).
 
-The wanted tones alone already swing the second stage to
-{figures['stage_swing_pct']:.0f}% of its fitted span, so up to 7 MHz a blocker
-of 40 uA or more takes the output out of the model, as it takes the real
-output towards M6's triode edge. Above 10 MHz the loop gain falls, the pair's
-input carries more of the blocker, and its 10 mV limit comes first. Inside the
-model a blocker moves the wanted gain by {largest_change:.2g} dB and the in-band
-IM3 by {largest_rise:.1f} dB at most.
+The wanted tones alone take an output stage to
+{figures['stage_swing_pct']:.0f}% of its swept range, whose 90% is VSS. Inside
+the model a blocker moves the wanted gain by {largest_change:.2g} dB and the
+in-band IM3 by {largest_rise:.1f} dB at most.
 
 Gain change of the wanted tones (dB):
 
@@ -172,28 +172,53 @@ def plot_blockers(curves, path):
 
 
 # Dynamic range
+LEVELS = np.linspace(0.2, 0.42, 23)
+
+
+def im3_curve(core):
+    """The model's two-tone IM3 against the tone level, up to where the model stops taking the level."""
+    points = []
+    for level in LEVELS:
+        try:
+            points.append((level, tia.im3(core, bench.LOW, bench.HIGH, level)[0]))
+        except tia.ModelError:
+            break
+    return np.array(points)
+
+
 def dynamic_range(args):
     fits = fresh_fits(CORNERS, args.out)
-    rows, failed, cores = [], [], {}
+    rows, checks, failed, curves = [], [], [], {}
     for corner in CORNERS:
         record = fits[corner]
         if isinstance(record, str):
-            rows.append([corner, record] + [""] * 5)
+            rows.append([corner, "", record] + [""] * 4)
             failed.append(corner)
             continue
         values = record["figures"]
-        cores[corner] = tia.Core.from_dict(record["core"])
-        rows.append([
-            corner,
-            f"{values['dr_tone_mv']:.0f}",
-            f"{values['dr_im3_dbc']:.1f}",
-            f"{values['out_noise_band_uv']:.1f}",
-            f"{values['in_1m_parthz']:.2f}",
-            f"{values['dr_db']:.1f}" + ("" if values["dr_db"] >= 64 else " under 64"),
-            f"{values['im3_model_dbc']:.1f} / {values['im3_transistor_dbc']:.1f}",
-        ])
-    header = ["corner", "tone (mV)", "its IM3 (dBc)", "noise (uV rms)", "in at 1 MHz (pA/rtHz)",
-              "DR (dB)", "IM3 at 200 mV, model / transistors (dBc)"]
+        for step in bench.STEPS:
+            suffix = f"_gain{step}" if step else ""
+            rows.append([
+                corner if step == 0 else "",
+                f"{step:02b}",
+                f"{values[f'dr_tone{suffix}_mv']:.0f}",
+                f"{values[f'out_noise_band{suffix}_uv']:.1f}",
+                f"{values[f'in_1m{suffix}_parthz']:.2f}",
+                f"{values[f'dr{suffix}_db']:.1f}" + ("" if step or values["dr_db"] >= 64 else " under 64"),
+                f"{values[f'im3_model{suffix}_dbc']:.1f} / {values[f'im3_transistor{suffix}_dbc']:.1f}",
+            ])
+        checks.append([corner, f"{values['dr_tone_mv']:.1f}", f"{values['dr_im3_dbc']:.2f}",
+                       f"{values['dr_im3_transistor_dbc']:.2f}", f"{values['dr_im3_error_db']:.2f}",
+                       f"{values['dr_stage_swing_pct']:.0f}", f"{values['dr_out_cm_shift_mv']:.2f}"])
+        if corner == "tt":
+            curves = {step: im3_curve(tia.Core.from_dict(record["steps"][str(step)])) for step in bench.STEPS}
+            curves["check"] = (values["dr_tone_mv"] / 1e3, values["dr_im3_transistor_dbc"])
+            curves["transistor"] = [(bench.AMPLITUDE, values["im3_transistor_dbc" if step == 0 else
+                                                              f"im3_transistor_gain{step}_dbc"]) for step in bench.STEPS]
+    header = ["corner", "GAIN", "tone (mV)", "noise (uV rms)", "in at 1 MHz (pA/rtHz)", "DR (dB)",
+              "IM3 at 200 mV, model / transistors (dBc)"]
+    check_header = ["corner", "tone (mV)", "model (dBc)", "transistors (dBc)", "difference (dB)",
+                    "output stage swing (%)", "output CM shift (mV)"]
 
     text = f"""Dynamic-range record
 ====================
@@ -201,22 +226,31 @@ def dynamic_range(args):
 Made by ``make dynamic-range`` on {provenance()}, from fresh fits of the model
 at every corner (``{args.out}/spec/model/CORNER``).
 
-One tone (peak differential) is taken at the level where the model's two-tone
-IM3 reaches -60 dBc and held against the differential output noise integrated
-from 0.1 to 2.1 MHz (DR).
-Where the model's IM3 stays under -60 dBc up to 90% of the second stage's
-fitted swing, the tone is capped there ("capped") and the figure is a lower
-bound, since IM3 only grows with the level. The specification holds the
-typical corner to at least 64 dB. Noise is the model's: the input-referred
-density fitted to .noise (white current, OTA voltage noise with its flicker
-corner) times the model's transimpedance.
+At each corner and gain step the model finds the tone level (peak
+differential, each of two tones at 1.0 and 1.2 MHz) at which its two-tone
+IM3 reaches -60 dBc. One tone at that level is held against the differential
+output noise integrated from 0.1 to 2.1 MHz (DR). Noise is the model's: the
+input-referred density fitted to that step's .noise run (white current, OTA
+voltage noise with its flicker corner) times the step's transimpedance. The
+specification holds GAIN 00 at the typical corner to at least 64 dB.
 
 {table(header, rows)}
+The level at GAIN 00 is checked with a transistor two-tone at that level in
+the same run. The output stage's swing is its largest excursion as a share of
+its swept range, of which 90% is VSS.
+
+{table(check_header, checks)}
+From GAIN 00 to 10 the level is where the output nears VSS at the negative
+peaks and M6 enters triode. At GAIN 11 the level is lower: the 320 Ohm
+networks ask each output stage for about 1 mA at the positive peaks, close to
+M6's bias, so M6 nears cut-off first. Either way IM3 climbs about 1 dB for
+each 1% of level there.
+
 .. image:: dynamic_range.png
 """
     (ROOT / "doc" / "dynamic_range.rst").write_text(text)
-    if cores:
-        plot_noise(cores, ROOT / "doc" / "dynamic_range.png")
+    if curves:
+        plot_dynamic_range(curves, fits, ROOT / "doc" / "dynamic_range.png")
     print(text)
     if failed:
         print(f"no fit at {', '.join(failed)}", file=sys.stderr)
@@ -224,20 +258,36 @@ corner) times the model's transimpedance.
     return 0
 
 
-def plot_noise(cores, path):
+def plot_dynamic_range(curves, fits, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    freq = np.logspace(4, 7, 121)
-    figure, axis = plt.subplots(figsize=(4.5, 2.8), dpi=80)
-    for corner, core in cores.items():
-        axis.loglog(freq, tia.output_noise(core, freq) * 1e9, label=corner)
-    axis.axvspan(bench.BAND[0], bench.BAND[1], color="grey", alpha=0.15)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.legend(fontsize=6)
-    axis.grid(True, which="both", linewidth=0.3)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 2.8), dpi=80)
+    for step in bench.STEPS:
+        points = curves[step]
+        if len(points):
+            line, = left.plot(points[:, 0] * 1e3, points[:, 1], label=f"GAIN {step:02b}")
+            left.plot(curves["transistor"][step][0] * 1e3, curves["transistor"][step][1], "o",
+                      color=line.get_color(), markersize=3)
+    left.plot(curves["check"][0] * 1e3, curves["check"][1], "x", color="black", label="transistors")
+    left.axhline(bench.IM3_LIMIT, color="grey", linestyle=":")
+    left.set_xlabel("tone, peak differential (mV)")
+    left.set_ylabel("two-tone IM3 at tt (dBc)")
+    left.legend(fontsize=6)
+    for corner, record in fits.items():
+        if isinstance(record, str):
+            continue
+        values = record["figures"]
+        dr = [values["dr_db"]] + [values[f"dr_gain{step}_db"] for step in bench.STEPS[1:]]
+        right.plot(bench.STEPS, dr, marker=".", label=corner)
+    right.axhline(64, color="grey", linestyle=":")
+    right.set_xticks(bench.STEPS, [f"{step:02b}" for step in bench.STEPS])
+    right.set_xlabel("GAIN")
+    right.set_ylabel("dynamic range (dB)")
+    right.legend(fontsize=6)
+    for axis in (left, right):
+        axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
 

@@ -498,9 +498,8 @@ def level_for_im3(core, low, high, target_dbc, start=0.2, growth=1.05, steps=14)
     The level rises from `start` by `growth` until IM3 reaches the target or
     the model can't take the level (past its swept range, or a balance that
     does not settle), and bisection (in log) then closes on the first of the
-    two. Near the output stage's current limit IM3 climbs some 4 dB per 1% of
-    level, so the target can lie just short of where the range ends. If the
-    range ends first, the search stops with the reason.
+    two, since the target can lie within one growth step of where the range
+    ends. If the range ends first, the search stops with the reason.
     """
     def state(level):
         try:

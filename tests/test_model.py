@@ -9,6 +9,7 @@ HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 sys.path.insert(0, os.path.join(HERE, "..", "tb"))
 import bench  # noqa: E402
+import decks  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
 import tia  # noqa: E402
@@ -242,6 +243,61 @@ def test_blocker_compresses_as_a_cubic_does():
     assert change == pytest.approx(expected[np.argmax(np.abs(expected))], abs=0.01)
 
 
+def tone_phasors(core, node, amplitude=0.2):
+    """Linear phasors of a node at the two tones, for the test's tone currents."""
+    currents = tia.tone_currents(core, [1.0e6, 1.2e6], amplitude)
+    return [tia.solve(core, [f], [[c, 0, 0, 0]])[0][node] for f, c in zip([1.0e6, 1.2e6], currents)]
+
+
+def transfer(core, freq, into, node):
+    """Voltage at node for 1 A into `into`, from the network's own admittance."""
+    return np.linalg.inv(tia.admittance(core, [freq])[0])[node, into]
+
+
+def test_first_stage_cubic_reaches_the_output_through_stage_1():
+    # a current k g^3 drawn by each first stage: the lower product is 3/4 k V1a^2 V1b at stage 1
+    core = typical_core()
+    k = 0.002
+    core.first = table(lambda gate, drain: k * gate ** 3, 0.5, 1.0)
+    low, high = tone_phasors(core, tia.STAGE1)
+    product = 0.75 * k * low ** 2 * np.conj(high)
+    expected = abs(product * transfer(core, 0.8e6, tia.STAGE1, tia.OUTPUT))
+    result = tia.balance(core, [1.0e6, 1.2e6], tia.tone_currents(core, [1.0e6, 1.2e6], 0.2))
+    assert abs(result.output([0.8e6])[0]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_stage1_charge_draws_its_time_derivative():
+    # a charge q g^3 at stage 1 draws j w times the cubic's product, so twice the frequency is twice the product
+    core = typical_core()
+    q = 1e-9
+    core.charge = table(lambda gate, drain: q * gate ** 3, 0.5, 1.0)
+    low, high = tone_phasors(core, tia.STAGE1)
+    current = 2j * math.pi * 0.8e6 * 0.75 * q * low ** 2 * np.conj(high)
+    expected = abs(current * transfer(core, 0.8e6, tia.STAGE1, tia.OUTPUT))
+    result = tia.balance(core, [1.0e6, 1.2e6], tia.tone_currents(core, [1.0e6, 1.2e6], 0.2))
+    assert abs(result.output([0.8e6])[0]) == pytest.approx(expected, rel=1e-3)
+    assert expected > 0
+
+
+def test_network_cubic_flows_from_output_to_input():
+    # a current g3 u^3 through each network, u the voltage across it: drawn from the output, put into the input
+    core = typical_core()
+    g3 = 1e-6
+    core.network = table(lambda level, across: g3 * across ** 3, 0.05, 1.0)
+    out_low, out_high = tone_phasors(core, tia.OUTPUT)
+    in_low, in_high = tone_phasors(core, tia.INPUT)
+    across_low, across_high = out_low - in_low, out_high - in_high
+    current = 0.75 * g3 * across_low ** 2 * np.conj(across_high)
+    expected = current * (transfer(core, 0.8e6, tia.INPUT, tia.OUTPUT) - transfer(core, 0.8e6, tia.OUTPUT, tia.OUTPUT))
+    result = tia.balance(core, [1.0e6, 1.2e6], tia.tone_currents(core, [1.0e6, 1.2e6], 0.2))
+    assert abs(result.output([0.8e6])[0]) == pytest.approx(abs(expected), rel=1e-3)
+
+    # the same current the other way round gives the opposite product
+    core.network = table(lambda level, across: -g3 * across ** 3, 0.05, 1.0)
+    reverse = tia.balance(core, [1.0e6, 1.2e6], tia.tone_currents(core, [1.0e6, 1.2e6], 0.2))
+    assert reverse.output([0.8e6])[0] == pytest.approx(-result.output([0.8e6])[0], rel=1e-3)
+
+
 # Fits
 def test_feedback_fit_recovers_rf_and_cf():
     freq = np.logspace(3, 9, 121)
@@ -249,6 +305,49 @@ def test_feedback_fit_recovers_rf_and_cf():
     fitted = fit.fit_feedback(freq, network.admittance(2j * math.pi * freq))
     assert fitted.resistance == pytest.approx(2557.0, rel=1e-9)
     assert fitted.capacitance == pytest.approx(8e-12, rel=1e-9)
+
+
+def test_feedback_fit_takes_a_little_switch_resistance_and_no_more():
+    # the step-11 Cf behind a switch: 14 Ohm passes, 60 Ohm is past 10% at 100 MHz
+    freq = np.logspace(3, 9, 121)
+    s = 2j * math.pi * freq
+    for ron, passes in ((14.0, True), (60.0, False)):
+        admittance = 1 / 320 + s * 8e-12 + s * 8e-12 / (1 + s * 8e-12 * ron)
+        if passes:
+            assert fit.fit_feedback(freq, admittance).resistance == pytest.approx(320, rel=5e-3)
+        else:
+            with pytest.raises(tia.ModelError, match="not Rf"):
+                fit.fit_feedback(freq, admittance)
+
+
+def test_lone_network_runs_give_its_series_and_shunts():
+    # currents out of each end into the sources that hold them: with one end at 1 V, the held end takes the
+    # series current and the driven end gives that and its own shunt's
+    freq = np.logspace(3, 9, 121)
+    s = 2j * math.pi * freq
+    series, output_shunt, input_shunt = 1 / 1280 + s * 8e-12, s * 0.5e-12, s * 0.8e-12
+    driven = {"network_a": -(series + output_shunt), "network_b": series}
+    loaded = {"network_a": series, "network_b": -(series + input_shunt)}
+    feedback, input_fit, output_fit = bench.feedback_network(freq, driven, loaded)
+    assert feedback.resistance == pytest.approx(1280, rel=1e-9)
+    assert feedback.capacitance == pytest.approx(8e-12, rel=1e-9)
+    assert (input_fit, output_fit) == pytest.approx((0.8e-12, 0.5e-12), rel=1e-9)
+
+
+def test_step_lines_follow_the_thermometer_code():
+    deck = decks.network_sweep("header", "netlist", {"op_in_cm": 0.42}, 0.05, 0.47, (0, 1, 2, 3))
+    for step in range(4):
+        for line in (1, 2, 3):
+            # each line's inverter input is tied low when the line is high
+            tied = "0" if step >= line else "{vdd}"
+            assert f"vstep{line}_{step} step{line}_in_{step} 0 dc {tied}\n" in deck
+
+
+def test_shunt_fit_reads_a_capacitance():
+    freq = np.logspace(3, 9, 121)
+    assert fit.fit_shunt(freq, 2j * math.pi * freq * 0.6e-12 + 5e-9) == pytest.approx(0.6e-12, rel=1e-9)
+    with pytest.raises(tia.ModelError, match="shunt"):
+        fit.fit_shunt(freq, -2j * math.pi * freq * 0.6e-12)
 
 
 def half_voltages(core, freq, node):
@@ -306,6 +405,20 @@ def test_table_rejects_a_gappy_or_shifted_grid():
         fit.table_from_sweep(x + 0.01, y, current)
 
 
+def test_gate_charge_integrates_its_derivatives(tmp_path):
+    # dQ/dg = 2 pF + 4 pF/V g and dQ/dd = -1 pF: Q = 2p g + 2p g^2 - 1p d
+    lines = [f"gate_charge {g:.6g} 0 {2e-12 + 4e-12 * g:.9g}" for g in np.linspace(-0.3, 0.3, 21)]
+    lines += [f"drain_charge 0 {d:.6g} {-1e-12:.9g}" for d in np.linspace(-0.47, 0.47, 21)]
+    (tmp_path / "charge.log").write_text("\n".join(lines) + "\n")
+    charge = fit.gate_charge_table(tmp_path / "charge.log")
+    assert charge.current(0.1, 0.2) == pytest.approx(2e-12 * 0.1 + 2e-12 * 0.01 - 1e-12 * 0.2, rel=1e-9)
+    assert charge.nonlinear(0.1, 0.2) == pytest.approx(2e-12 * 0.01, rel=1e-6)
+
+    (tmp_path / "charge.log").write_text("\n".join(lines[:5] + ["gate_charge 0.1 0 2e-1x2"] + lines[21:]) + "\n")
+    with pytest.raises(tia.ModelError, match="not numbers"):
+        fit.gate_charge_table(tmp_path / "charge.log")
+
+
 def test_table_rejects_a_grid_too_coarse_for_its_sweep():
     # a knee sharper than the grid's steps
     x, y, current = sweep_grid(lambda gate, drain: 1e-3 * np.tanh(drain / 0.004), 0.2, 0.47)
@@ -350,12 +463,12 @@ def test_wake_time_constant_needs_a_settled_step():
 # Missing and garbled results
 def test_truncated_ac_file_fails():
     with pytest.raises(READ_ERRORS, match="columns"):
-        fit.read_sweep(os.path.join(CASES, "model_ac_truncated.txt"), bench.HALF + ["feedback"])
+        fit.read_sweep(os.path.join(CASES, "model_ac_truncated.txt"), bench.AC_VECTORS)
 
 
 def test_garbled_ac_file_fails():
     with pytest.raises(READ_ERRORS, match="not a number"):
-        fit.read_sweep(os.path.join(CASES, "model_ac_garbled.txt"), bench.HALF + ["feedback"])
+        fit.read_sweep(os.path.join(CASES, "model_ac_garbled.txt"), bench.AC_VECTORS)
 
 
 def test_short_noise_file_fails():
@@ -383,11 +496,13 @@ def test_missing_result_file_fails():
         fit.read_sweep(os.path.join(CASES, "model_no_such_file.txt"), ["input", "output"])
 
 
-def test_operating_point_needs_every_value():
-    with pytest.raises(tia.ModelError, match="op_stage1_cm"):
-        fit.read_values(os.path.join(CASES, "model_op_missing.log"), bench.OPERATING_POINT)
+def test_operating_point_needs_every_value_at_every_step():
+    with pytest.raises(tia.ModelError, match="op_stage1_cm_gain2"):
+        bench.read_operating_points(os.path.join(CASES, "model_op_missing.log"))
     with pytest.raises(tia.ModelError, match="not a number"):
-        fit.read_values(os.path.join(CASES, "model_op_garbled.log"), bench.OPERATING_POINT)
+        bench.read_operating_points(os.path.join(CASES, "model_op_garbled.log"))
+    with pytest.raises(tia.ModelError, match="step 3 moves the operating point by 8.74 mV"):
+        bench.read_operating_points(os.path.join(CASES, "model_op_moved.log"))
 
 
 def test_ngspice_errors_are_found_in_the_log():

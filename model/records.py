@@ -244,7 +244,7 @@ From GAIN 00 to 10 the level is where the output nears VSS at the negative
 peaks and M6 enters triode. At GAIN 11 the level is lower: the 320 Ohm
 networks ask each output stage for about 1 mA at the positive peaks, close to
 M6's bias, so M6 nears cut-off first. Either way IM3 climbs about 1 dB for
-each 1% of level there.
+each 1% of level there at tt.
 
 .. image:: dynamic_range.png
 """

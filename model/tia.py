@@ -492,14 +492,16 @@ def im3(core, low, high, amplitude, check_span=True):
     return 20 * math.log10(np.max(np.abs(products)) / np.mean(np.abs(tones))), result.share
 
 
-def level_for_im3(core, low, high, target_dbc, start=0.2, growth=1.05, steps=14):
+def level_for_im3(core, low, high, target_dbc, start=0.2, growth=1.05, steps=14, lowest=0.02):
     """Tone amplitude at which the model's IM3 reaches `target_dbc`.
 
-    The level rises from `start` by `growth` until IM3 reaches the target or
-    the model can't take the level (past its swept range, or a balance that
-    does not settle), and bisection (in log) then closes on the first of the
-    two, since the target can lie within one growth step of where the range
-    ends. If the range ends first, the search stops with the reason.
+    From `start` the level steps by `growth`, up while IM3 is under the
+    target and down while it is not, until the target lies between two
+    levels; bisection (in log) then closes on it. Going up, the model may stop
+    taking the level (past its swept range, or a balance that does not
+    settle) before the target, since the target can lie within one step of
+    where the range ends. If the range ends first, the search stops with the
+    reason.
     """
     def state(level):
         try:
@@ -508,13 +510,21 @@ def level_for_im3(core, low, high, target_dbc, start=0.2, growth=1.05, steps=14)
             return error
 
     first = state(start)
-    if first is not False:
-        raise ModelError(f"IM3 is not under {target_dbc} dBc at {start:.3g} V ({first or 'above it'})")
-    bottom, top = start, start * growth
-    found = state(top)
-    while found is False:
-        bottom, top = top, top * growth
+    if isinstance(first, ModelError):
+        raise ModelError(f"the model does not take {start:.3g} V per tone ({first})")
+    if first:
+        top, bottom = start, start / growth
+        found = True
+        while state(bottom) is not False:
+            top, bottom = bottom, bottom / growth
+            if bottom < lowest:
+                raise ModelError(f"IM3 is above {target_dbc} dBc down to {lowest:.3g} V")
+    else:
+        bottom, top = start, start * growth
         found = state(top)
+        while found is False:
+            bottom, top = top, top * growth
+            found = state(top)
     for _ in range(steps):
         middle = math.sqrt(bottom * top)
         result = state(middle)

@@ -223,6 +223,9 @@ def test_level_for_im3_follows_a_cubic():
     core.stage = output_cubic(a3, span_drain=5.0)
     assert tia.level_for_im3(core, 1.0e6, 1.2e6, -60) == pytest.approx(0.2 * 10 ** (30 / 40), rel=0.01)
 
+    # from above the target the search comes down to the same level
+    assert tia.level_for_im3(core, 1.0e6, 1.2e6, -60, start=2.0) == pytest.approx(0.2 * 10 ** (30 / 40), rel=0.01)
+
     # a narrow table stops the search where the swing leaves it
     core.stage = output_cubic(a3, span_drain=0.5)
     with pytest.raises(tia.ModelError, match="stays under -60 dBc"):

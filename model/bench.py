@@ -234,7 +234,7 @@ def dynamic_range(core):
     return tia.dynamic_range_db(level, noise), level, noise
 
 
-def figures(core, op, zt_error, transistor, tau):
+def figures(core, op, error, transistor, tau):
     test = tia.balance(core, [LOW, HIGH], tia.tone_currents(core, [LOW, HIGH], AMPLITUDE))
     model_im3, share = tia.im3(core, LOW, HIGH, AMPLITUDE)
     slope = load_line(core)
@@ -265,7 +265,7 @@ def figures(core, op, zt_error, transistor, tau):
         "loop_crossover_mhz": crossover / 1e6,
         "loop_pm_deg": margin,
         "zt_1m_kohm": abs(tia.transimpedance(core, [1e6])[0]) / 1e3,
-        "zt_fit_error_pct": 100 * zt_error,
+        "zt_fit_error_pct": 100 * error,
         "gm1_ms": ota.gm1 * 1e3,
         "gm6_ms": ota.gm6 * 1e3,
         "r1_kohm": 1e-3 / ota.g1,

@@ -347,10 +347,10 @@ class Balance:
     """Steady state of the core under a set of tones, as phasors at every multiple of base up to half the samples.
 
     voltages holds the half circuit's nodes; stage1_cm and output_cm two of
-    the common-mode deviations. share is the largest excursion of an output stage
-    or of the CMFB's inputs as a share of its swept range, pair the largest
-    input swing as a share of PAIR_SPAN. evaluations counts the passes
-    through the nonlinear parts that the solver took.
+    the common-mode deviations. share is the largest excursion of any table's
+    inputs as a share of its swept range, pair the largest input swing as a
+    share of PAIR_SPAN. evaluations counts the passes through the nonlinear
+    parts that the solver took.
     """
     base: float
     voltages: np.ndarray
@@ -468,6 +468,8 @@ def balance(core, freqs, currents):
         share = max(core.stage.share(c1 + v1, co + vo), core.stage.share(c1 - v1, co - vo))
     if core.cmfb and response is not None:
         share = max(share, core.cmfb.share(co + vo, co - vo))
+    if core.network:
+        share = max(share, core.network.share(ci + x, co + vo - ci - x), core.network.share(ci - x, co - vo - ci + x))
     pair = np.max(np.abs(x)) / PAIR_SPAN
     return Balance(base, voltages, to_phasors(c1), to_phasors(co), share, pair, evaluations)
 

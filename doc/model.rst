@@ -68,13 +68,13 @@ ground and leave the operating point where it is (the bench stops if a step
 moves any common mode by more than 1 mV). They are fitted once, at GAIN 00.
 Each step then brings its own:
 
-- feedback network, Rf and Cf from a lone fb_net with its step lines set, and
-  the change of its capacitance to ground at each end, which the step adds to
-  Cin and C2 (at tt, 0.62 pF at the input end at GAIN 00 and 2.0 pF at
-  GAIN 11, where eight switches are on);
+- Feedback network. Rf and Cf come from a lone fb_net with its step lines
+  set, and the change of its capacitance to ground at each end goes into Cin
+  and C2 (at tt, 0.62 pF at the input end at GAIN 00 and 2.0 pF at GAIN 11,
+  where eight switches are on).
 - DC table of that network, since its switches' Ron follows the input's
-  common mode;
-- common-mode response and .noise run of the core.
+  common mode.
+- Common-mode response and .noise run of the core.
 
 The bench's GAIN 00 figures keep their names (``im3_error_db``,
 ``loop_gain_1400k_db``, ``dr_db``), and the other steps print theirs with the
@@ -257,19 +257,19 @@ Limits
 ------
 The model can't see:
 
-- swings past its sweeps: the bench and the records refuse a tone pattern that
-  takes an output below VSS or a stage-1 node more than 0.27 V from its
-  operating point;
-- the pair's own nonlinearity: points where the pair's input passes 10 mV
+- Swings past its sweeps. The bench and the records refuse a tone pattern
+  that takes an output below VSS or a stage-1 node more than 0.27 V from its
+  operating point.
+- The pair's own nonlinearity. Points where the pair's input passes 10 mV
   peak per half (products of about -85 dBc, from the pair's DC transfer) are
-  refused, which is what limits large blockers above 10 MHz;
-- charges other than the stage-1 node's, and the stage-1 charge's dependence
-  on gate and drain together (it is the sum of two sweeps): the model still
-  reads 1 to 2 dB under the transistors at 200 mV at tt and ff_hot;
-- slewing: Cc is charged by the 90 uA tail (about 80 V/us) and the output by
+  refused, which is what limits large blockers above 10 MHz.
+- Charges other than the stage-1 node's, and the stage-1 charge's dependence
+  on gate and drain together (it is the sum of two sweeps). The model still
+  reads 1 to 2 dB under the transistors at 200 mV at tt and ff_hot.
+- Slewing. Cc is charged by the 90 uA tail (about 80 V/us) and the output by
   1 mA per side, so a blocker of 0.25 V per side at 50 MHz nears the slew
-  limit;
-- extracted wiring and distributed gates above 100 MHz, where the linear fit
+  limit.
+- Extracted wiring and distributed gates above 100 MHz, where the linear fit
   stops, and the Ron of the step-11 Cf switch, which adds 3% to that
   network's admittance at 100 MHz at tt.
 
@@ -277,7 +277,8 @@ Results
 -------
 ``signoff sim signoff/alma_tia.toml model`` at each corner, run by
 ``make dynamic-range`` on commit bc0f200 (the run of
-``doc/dynamic_range.rst``). The IM3 rows are at 200 mV per tone.
+``doc/dynamic_range.rst``). A rerun on commit a9939af gave the same figures.
+The IM3 rows are at 200 mV per tone.
 
 =======================================  =======  =======  =======  =======
 figure                                   tt       ss_cold  ss_hot   ff_hot

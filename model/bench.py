@@ -10,7 +10,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+# numpy's BLAS on one thread, since the benches share the machine's cores
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
@@ -29,13 +33,19 @@ WINDOW = (2e-6, 7e-6)
 # dynamic-range band, 2 MHz centred on the test tones
 BAND = (0.1e6, 2.1e6)
 
-# second-stage sweep: output swing per half, and the stage-1 swing as a
-# multiple of what the loop asks for at that output swing
-SPAN_VO = 0.3
-SPAN_V1_MARGIN = 1.5
+# output-stage sweep: the gate's half width, and the drain's, which puts VSS
+# at the model's valid share of it
+SPAN_GATE = 0.3
+
+# feedback-network sweep: the input end's half width
+SPAN_INPUT = 0.05
+
+# GAIN 00 to 11 as the deck parameter gain; 0 is the specification's step
+STEPS = (0, 1, 2, 3)
 
 OPERATING_POINT = ["op_out_cm", "op_in_cm", "op_stage1_cm", "op_cmc"]
 HALF = ["x", "v1", "vz", "vo", "icore"]
+AC_VECTORS = HALF + ["network_a", "network_b"]
 
 # ngspice -b exits 0 after errors in the control section, so its log is read too
 FAILURE = re.compile(r"^.*(\bError\b|[Tt]imestep too small|aborted|singular matrix).*$", re.M)
@@ -76,57 +86,136 @@ def environment():
 
 
 # Fit
-def fit_core(folder, header, netlist):
-    """Every element of the model, from the bench's own block runs at this corner."""
-    log = simulate(folder, "small_signal", decks.small_signal(header, netlist))
-    op = fit.read_values(log, OPERATING_POINT)
-    freq, driven = fit.read_sweep(folder / "ac_input.txt", HALF + ["feedback"], least=100)
-    check, loaded = fit.read_sweep(folder / "ac_output.txt", HALF, least=100)
-    if check.size != freq.size or np.any(check != freq):
-        raise ModelError("the two AC runs have different frequencies")
+def read_operating_points(log):
+    """The operating point of every step; the switches sit at the virtual ground, so they must not move it."""
+    points = {}
+    for step in STEPS:
+        names = [f"{name}_gain{step}" for name in OPERATING_POINT]
+        values = fit.read_values(log, names)
+        points[step] = {name: values[f"{name}_gain{step}"] for name in OPERATING_POINT}
+    for step in STEPS[1:]:
+        shift = max(abs(points[step][name] - points[0][name]) for name in OPERATING_POINT)
+        if shift > 1e-3:
+            raise ModelError(f"GAIN step {step} moves the operating point by {shift * 1e3:.3g} mV")
+    return points[0]
 
-    # linear model; the mixer source puts -1 A into the half circuit's input
-    feedback = fit.fit_feedback(freq, driven["feedback"])
+
+def read_runs(folder, step):
+    freq, driven = fit.read_sweep(folder / f"ac_input_gain{step}.txt", AC_VECTORS, least=100)
+    check, loaded = fit.read_sweep(folder / f"ac_output_gain{step}.txt", AC_VECTORS, least=100)
+    if check.size != freq.size or np.any(check != freq):
+        raise ModelError(f"the AC runs of step {step} have different frequencies")
+    return freq, driven, loaded
+
+
+def feedback_network(freq, driven, loaded):
+    """Rf || Cf from the current out of the input end with the output end driven, and each end's shunt to ground.
+
+    With one end driven and the other held, what the driven end gives less
+    what the held end takes goes to ground at the driven end.
+    """
+    feedback = fit.fit_feedback(freq, driven["network_b"])
+    # the switches' transcapacitances leave it about 1.5% off reciprocal at 30 MHz
+    reverse = np.max(np.abs(loaded["network_a"] / driven["network_b"] - 1)[freq <= 10e6])
+    if reverse > 0.01:
+        raise ModelError(f"the lone network is {100 * reverse:.2g}% off reciprocal below 10 MHz")
+    output_shunt = fit.fit_shunt(freq, -driven["network_a"] - driven["network_b"])
+    input_shunt = fit.fit_shunt(freq, -loaded["network_b"] - loaded["network_a"])
+    return feedback, input_shunt, output_shunt
+
+
+def zt_error(core, freq, driven):
+    """Largest relative distance of the model's Zt from the AC run, 1 kHz to 10 MHz."""
+    inside = (freq >= 1e3) & (freq <= 10e6)
+    return np.max(np.abs(tia.transimpedance(core, freq[inside]) / (2 * driven["vo"][inside]) - 1))
+
+
+def fit_core(folder, header, netlist):
+    """Every element of the model, from the bench's own block runs at this corner, with the core at each step.
+
+    The OTA, the mixer and the nonlinear parts (output stage, first stage,
+    the stage-1 node's charge and the CMFB) come from GAIN 00. Each step
+    has its own feedback network (linear fit and DC table), the change of the
+    network's shunts to ground (which the OTA's Cin and C2 hold at GAIN 00),
+    its own common-mode response and its own noise.
+    """
+    log = simulate(folder, "small_signal", decks.small_signal(header, netlist, STEPS))
+    op = read_operating_points(log)
+
+    # linear model at GAIN 00; the mixer source puts -1 A into the half circuit's input
+    freq, driven, loaded = read_runs(folder, 0)
+    feedback, input_shunt, output_shunt = feedback_network(freq, driven, loaded)
     mixer = fit.fit_mixer(freq, [(driven, -1.0), (loaded, 0.0)])
     ota = fit.fit_ota(freq, [(driven, 0.0), (loaded, 1.0)], feedback)
     core = tia.Core(ota, feedback, mixer)
 
-    # how well the linear model follows the transistors from 1 kHz to 10 MHz
-    inside = (freq >= 1e3) & (freq <= 10e6)
-    zt_error = np.max(np.abs(tia.transimpedance(core, freq[inside]) / (2 * driven["vo"][inside]) - 1))
-    if zt_error > 0.02:
-        raise ModelError(f"model Zt is {100 * zt_error:.2g}% off the AC run below 10 MHz")
-
-    # second stage, swept a little beyond the swing of the test
-    tones = tia.solve(core, [LOW], [[-1.0, 0, 0, 0]])[0]
-    span_v1 = SPAN_V1_MARGIN * abs(tones[tia.STAGE1] / tones[tia.OUTPUT]) * SPAN_VO
-    simulate(folder, "second_stage", decks.second_stage(header, netlist, op, span_v1, SPAN_VO))
-    _, sweep = fit.read_sweep(folder / "stage.txt", ["v1", "vo", "current"],
+    # output stage and CMFB, swept to the rails and a little past
+    span_drain = op["op_out_cm"] / tia.VALID_SHARE
+    simulate(folder, "output_stage", decks.output_stage(header, netlist, op, SPAN_GATE, span_drain))
+    _, sweep = fit.read_sweep(folder / "stage.txt", ["gate", "drain", "sensen", "stage", "first", "cmfb"],
                               least=(2 * decks.STAGE_STEPS + 1) ** 2, complex_values=False)
-    linear, core.stage = fit.fit_stage(sweep["v1"], sweep["vo"], sweep["current"], span_v1, SPAN_VO)
-    if abs(linear[(1, 0)] / ota.gm6 - 1) > 0.05:
-        raise ModelError(f"gm6 is {linear[(1, 0)] * 1e3:.4g} mS at DC against {ota.gm6 * 1e3:.4g} mS in the AC fit")
+    gate = sweep["gate"] - op["op_stage1_cm"]
+    drain = sweep["drain"] - op["op_out_cm"]
+    core.stage = fit.table_from_sweep(gate, drain, sweep["stage"])
+    core.first = fit.table_from_sweep(gate, drain, sweep["first"])
+    core.cmfb = fit.table_from_sweep(drain, sweep["sensen"] - op["op_out_cm"], sweep["cmfb"])
+    gm6 = core.stage.slopes[0]
+    if abs(gm6 / ota.gm6 - 1) > 0.05:
+        raise ModelError(f"gm6 is {gm6 * 1e3:.4g} mS at DC against {ota.gm6 * 1e3:.4g} mS in the AC fit")
+    log = simulate(folder, "gate_charge", decks.gate_charge(header, netlist, op, SPAN_GATE, span_drain))
+    core.charge = fit.gate_charge_table(log)
 
-    # noise
-    noise_freq, noise = fit.read_sweep(folder / "noise.txt", ["input", "output"], least=20, complex_values=False)
-    core.noise = fit.fit_noise(core, noise_freq, noise["input"])
-    return core, op, linear, zt_error
+    # each step's feedback network in DC, over the input's swing and the output's
+    simulate(folder, "network", decks.network_sweep(header, netlist, op, SPAN_INPUT, span_drain, STEPS))
+    _, sweep = fit.read_sweep(folder / "network.txt", ["input", "across"] + [f"network_{step}" for step in STEPS],
+                              least=(2 * decks.STAGE_STEPS + 1) ** 2, complex_values=False)
+    networks = {step: fit.table_from_sweep(sweep["input"] - op["op_in_cm"], sweep["across"], sweep[f"network_{step}"])
+                for step in STEPS}
+    core.network = networks[0]
+
+    # each step: its network, common mode and noise, and how well its Zt follows the transistors
+    cores, errors = {}, {}
+    for step in STEPS:
+        if step:
+            freq, driven, loaded = read_runs(folder, step)
+            network, step_input, step_output = feedback_network(freq, driven, loaded)
+            cores[step] = core.with_feedback(network, step_input - input_shunt, step_output - output_shunt,
+                                             networks[step])
+        else:
+            cores[step] = core
+        cores[step].common = fit.read_common_mode([folder / f"cm_{name}_gain{step}.txt"
+                                                   for name in fit.COMMON_SOURCES], least=100)
+        noise_freq, noise = fit.read_sweep(folder / f"noise_gain{step}.txt", ["input", "output"], least=20,
+                                           complex_values=False)
+        cores[step].noise = fit.fit_noise(cores[step], noise_freq, noise["input"])
+        errors[step] = zt_error(cores[step], freq, driven)
+        if errors[step] > 0.02:
+            raise ModelError(f"model Zt at step {step} is {100 * errors[step]:.2g}% off the AC run below 10 MHz")
+    return cores, op, errors
 
 
 def load_line(core):
-    """v1 / vo of the loop at the lower tone, real part: the direction in which the test swings the second stage."""
+    """v1 / vo of the loop at the lower tone, real part: the direction in which the test swings the output stage."""
     tones = tia.solve(core, [LOW], [[-1.0, 0, 0, 0]])[0]
     return (tones[tia.STAGE1] / tones[tia.OUTPUT]).real
 
 
+def load_line_terms(core, slope, swing=0.15):
+    """First- and third-order coefficients of the output stages' differential current along v1 = slope vo."""
+    vo = np.linspace(-swing, swing, 61)
+    current = (core.stage.current(slope * vo, vo) - core.stage.current(-slope * vo, -vo)) / 2
+    a5, a3, a1 = np.polyfit(vo, current, 5)[[0, 2, 4]]
+    return a1, a3
+
+
 # Transistor runs
-def transistor_im3(folder, header, netlist):
-    simulate(folder, "two_tone", decks.two_tone(header, netlist, AMPLITUDE, LOW, HIGH, *WINDOW))
-    time, value = measure.read_columns(folder / "tones.txt", 2, least=1000)
+def transistor_im3(folder, header, netlist, amplitude, name="two_tone", step=0):
+    simulate(folder, name, decks.two_tone(header, netlist, amplitude, LOW, HIGH, *WINDOW, name, step))
+    time, value = measure.read_columns(folder / f"{name}.txt", 2, least=1000)
     im3, tones, _ = measure.im3_dbc(time, value, LOW, HIGH, *WINDOW)
     for tone in tones:
-        if abs(tone / AMPLITUDE - 1) > 0.01:
-            raise ModelError(f"transistor tone is {tone * 1e3:.4g} mV, not {AMPLITUDE * 1e3:.4g} mV")
+        if abs(tone / amplitude - 1) > 0.01:
+            raise ModelError(f"{name}: transistor tone is {tone * 1e3:.4g} mV, not {amplitude * 1e3:.4g} mV")
     return im3
 
 
@@ -138,34 +227,34 @@ def wake_time_constant(folder, header, netlist):
 
 # Figures
 def dynamic_range(core):
-    """One tone at the -60 dBc level against the output noise over the band; the level is capped at the fitted swing."""
-    level, limited = tia.level_for_im3(core, LOW, HIGH, IM3_LIMIT)
+    """The tone at the level where the model's two-tone IM3 reaches -60 dBc, against the output noise over the band."""
+    level = tia.level_for_im3(core, LOW, HIGH, IM3_LIMIT)
     freq = np.linspace(*BAND, 401)
     noise = tia.integrated(freq, tia.output_noise(core, freq))
-    return tia.dynamic_range_db(level, noise), level, limited, noise
+    return tia.dynamic_range_db(level, noise), level, noise
 
 
-def figures(core, op, linear, zt_error, transistor, tau):
+def figures(core, op, error, transistor, tau):
+    test = tia.balance(core, [LOW, HIGH], tia.tone_currents(core, [LOW, HIGH], AMPLITUDE))
     model_im3, share = tia.im3(core, LOW, HIGH, AMPLITUDE)
-    cubic = tia.Core(core.ota, core.feedback, core.mixer, core.stage.of_order(3), core.noise)
-    cubic_im3, _ = tia.im3(cubic, LOW, HIGH, AMPLITUDE)
     slope = load_line(core)
-    a1 = linear[(1, 0)] * slope + linear[(0, 1)]
-    a3 = sum(k * slope ** i for (i, j), k in core.stage.terms.items() if i + j == 3)
+    a1, a3 = load_line_terms(core, slope)
     loop = {f: abs(tia.loop_gain(core, [f])[0]) for f in (0.8e6, 1.0e6, 1.2e6, 1.4e6)}
     sweep = np.logspace(3, 9, 601)
     crossover, margin = measure.phase_margin(sweep, tia.loop_gain(core, sweep))
     ota_poles = tia.ota_poles(core)
     closed = tia.closed_loop_poles(core)
-    dr, level, limited, noise = dynamic_range(core)
-    dr_im3, _ = tia.im3(core, LOW, HIGH, level)
+    dr, level, noise = dynamic_range(core)
+    at_level = tia.balance(core, [LOW, HIGH], tia.tone_currents(core, [LOW, HIGH], level))
+    dr_im3, dr_share = tia.im3(core, LOW, HIGH, level)
     ota = core.ota
     values = {
         "im3_model_dbc": model_im3,
         "im3_transistor_dbc": transistor,
         "im3_error_db": abs(model_im3 - transistor),
-        "im3_cubic_only_dbc": cubic_im3,
         "stage_swing_pct": 100 * share,
+        "out_cm_shift_mv": test.output_cm[0].real * 1e3,
+        "stage1_cm_shift_mv": test.stage1_cm[0].real * 1e3,
         "a1_ms": a1 * 1e3,
         "a3_ma_per_v3": a3 * 1e3,
         "load_line_v1_per_vo": slope,
@@ -176,7 +265,7 @@ def figures(core, op, linear, zt_error, transistor, tau):
         "loop_crossover_mhz": crossover / 1e6,
         "loop_pm_deg": margin,
         "zt_1m_kohm": abs(tia.transimpedance(core, [1e6])[0]) / 1e3,
-        "zt_fit_error_pct": 100 * zt_error,
+        "zt_fit_error_pct": 100 * error,
         "gm1_ms": ota.gm1 * 1e3,
         "gm6_ms": ota.gm6 * 1e3,
         "r1_kohm": 1e-3 / ota.g1,
@@ -197,7 +286,8 @@ def figures(core, op, linear, zt_error, transistor, tau):
         "out_noise_band_uv": noise * 1e6,
         "dr_tone_mv": level * 1e3,
         "dr_im3_dbc": dr_im3,
-        "dr_level_capped": 1 if limited else 0,
+        "dr_stage_swing_pct": 100 * dr_share,
+        "dr_out_cm_shift_mv": at_level.output_cm[0].real * 1e3,
         "dr_db": dr,
         "wake_tau_ns": tau * 1e9,
         "op_out_cm_v": op["op_out_cm"],
@@ -205,27 +295,70 @@ def figures(core, op, linear, zt_error, transistor, tau):
     return values
 
 
+def check_level(folder, header, netlist, values):
+    """Transistor two-tone at the level that the model found, against the model there."""
+    transistor = transistor_im3(folder, header, netlist, values["dr_tone_mv"] / 1e3, "two_tone_dr")
+    values["dr_im3_transistor_dbc"] = transistor
+    values["dr_im3_error_db"] = abs(values["dr_im3_dbc"] - transistor)
+
+
+def step_figures(core, step, transistor, error):
+    """The figures of one lower gain step, each named with the step."""
+    model_im3, _ = tia.im3(core, LOW, HIGH, AMPLITUDE)
+    sweep = np.logspace(3, 9, 601)
+    crossover, margin = measure.phase_margin(sweep, tia.loop_gain(core, sweep))
+    dr, level, noise = dynamic_range(core)
+    name = f"gain{step}"
+    return {
+        f"im3_model_{name}_dbc": model_im3,
+        f"im3_transistor_{name}_dbc": transistor,
+        f"im3_error_{name}_db": abs(model_im3 - transistor),
+        f"zt_1m_{name}_kohm": abs(tia.transimpedance(core, [1e6])[0]) / 1e3,
+        f"zt_fit_error_{name}_pct": 100 * error,
+        f"rf_{name}_kohm": core.feedback.resistance / 1e3,
+        f"cf_{name}_pf": core.feedback.capacitance * 1e12,
+        f"loop_gain_1400k_{name}_db": 20 * math.log10(abs(tia.loop_gain(core, [1.4e6])[0])),
+        f"loop_crossover_{name}_mhz": crossover / 1e6,
+        f"loop_pm_{name}_deg": margin,
+        f"in_1m_{name}_parthz": tia.input_noise(core, [1e6])[0] * 1e12,
+        f"out_noise_band_{name}_uv": noise * 1e6,
+        f"dr_tone_{name}_mv": level * 1e3,
+        f"dr_{name}_db": dr,
+    }
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     try:
         header, netlist, folder = environment()
-        core, op, linear, zt_error = fit_core(folder, header, netlist)
-        transistor = transistor_im3(folder, header, netlist)
+        cores, op, errors = fit_core(folder, header, netlist)
+        transistor = {step: transistor_im3(folder, header, netlist, AMPLITUDE, f"two_tone_gain{step}", step)
+                      for step in STEPS}
         tau = wake_time_constant(folder, header, netlist)
-        values = figures(core, op, linear, zt_error, transistor, tau)
+        values = figures(cores[0], op, errors[0], transistor[0], tau)
+        check_level(folder, header, netlist, values)
+        for step in STEPS[1:]:
+            values.update(step_figures(cores[step], step, transistor[step], errors[step]))
     except (ModelError, measure.MeasureError) as error:
         raise SystemExit(f"model: {error}") from None
+    values["im3_error_steps_db"] = max(values[f"im3_error_gain{step}_db"] for step in STEPS[1:])
+    values["cpu_s"] = cpu_seconds()
 
     for name, value in values.items():
         print(f"{name} = {value:.5g}")
 
-    # the fitted model, for the records made from this run
+    # the fitted model at each step, for the records made from this run
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "finished": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
-        "core": core.as_dict(),
+        "steps": {str(step): cores[step].as_dict() for step in STEPS},
         "figures": values,
     }
-    (folder / "model_fit.json").write_text(json.dumps(record, indent=1, default=float))
+    (folder / "model_fit.json").write_text(json.dumps(record, default=float))
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ LABELS = {
     "wake_ready": "release to READY, worst PD phase",
     "supply_active": "active supply current",
     "supply_powerdown": "power-down current, clock running",
-    "dynamic_range": "dynamic range in 2 MHz, a lower bound (stretch)",
+    "dynamic_range": "dynamic range in 2 MHz (stretch)",
     "output_offset": "output offset sigma, 30 samples (stretch)",
     "dm_phase_margin": "differential loop phase margin",
     "cm_phase_margin": "common-mode loop phase margin",
@@ -50,6 +50,8 @@ LABELS = {
     "noise_step2": "input-referred noise at 1 MHz, GAIN 10",
     "noise_step3": "input-referred noise at 1 MHz, GAIN 11",
     "gain_change_settle": "GAIN change 00 to 11 and back to output within 1%",
+    "model_im3_steps": "model IM3 against transistors, GAIN 01 to 11",
+    "model_im3_at_dynamic_range": "model IM3 against transistors at its -60 dBc level",
 }
 
 # the step table: figure, bench, unit, and the corners it is run at

@@ -103,12 +103,15 @@ dynamic-range: netlists layout
 results:
 	@test -n "$(RUN)" || { echo "results: give RUN, the run that made the values (e.g. a commit)"; exit 1; }
 	$(PYTHON) doc/results_table.py --run "$(RUN)" --rst doc/results.rst --readme README.md \
+		--steps build/signoff/alma_tia/spec \
 		--values signoff/alma_tia.toml=build/signoff/alma_tia/spec/values.csv \
 		signoff/ota_cmfb.toml=build/signoff/ota_cmfb/spec/values.csv
 
-# datasheet curves from the typical runs of `make typical` (needs matplotlib)
+# datasheet curves from the tt runs of `make typical`, or of RUNS (a spec folder of `signoff run`;
+# needs matplotlib)
+RUNS ?= build/typical/spec
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(RUNS)
 
 clean:
 	rm -rf build

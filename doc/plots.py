@@ -1,4 +1,4 @@
-"""Datasheet curves from the typical-corner runs of `make typical`."""
+"""Datasheet curves from the tt runs of `make typical`, or of the sign-off run folder given."""
 
 import sys
 from pathlib import Path
@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 import measure  # noqa: E402
 import post_wake  # noqa: E402
 
-RUNS = Path("build/typical/spec")
+RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/typical/spec")
 OUT = Path(__file__).resolve().parent
 
 

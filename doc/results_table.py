@@ -63,7 +63,10 @@ STEP_FIGURES = [
     ("common-mode phase margin", "loop", "cm_pm_deg", "deg", CORNERS),
     ("IM3 at 200 mV a tone", "im3", "im3_dbc", "dBc", CORNERS),
     ("input-referred noise at 1 MHz", "noise", "in_parthz", "pA/rtHz", ("tt", "ss_hot")),
+    ("dynamic range in 2 MHz (model)", "model", "dr_db", "dB", CORNERS),
 ]
+# the model bench prints every step in one run, GAIN 00 under the plain name
+ONE_RUN = {"model"}
 STEPS = range(4)
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
@@ -192,13 +195,13 @@ def replace_between(path, text, start, end):
 def bench_figures(folder, bench, corner, gain):
     """Every "name = number" line that one run of a bench printed, deck and post script."""
     # a row's own steps name the run folder CORNER_gain_K, a sweep of `signoff sim --at` CORNER_gain_K.0
-    names = [corner] if gain == 0 else [f"{corner}_gain_{gain}", f"{corner}_gain_{gain}.0"]
+    names = [corner] if gain == 0 or bench in ONE_RUN else [f"{corner}_gain_{gain}", f"{corner}_gain_{gain}.0"]
     runs = [os.path.join(folder, bench, name) for name in names if os.path.isdir(os.path.join(folder, bench, name))]
     if len(runs) > 1:
         raise ResultsError(f"two runs of {bench} at {corner}, GAIN {gain:02b} in {folder}")
     run = runs[0] if runs else os.path.join(folder, bench, names[0])
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = os.path.join(run, log)
         if os.path.exists(path):
             with open(path, errors="replace") as handle:
@@ -223,9 +226,10 @@ def steps_table(folder):
                     cells.append("")
                     continue
                 figures = bench_figures(folder, bench, corner, gain)
-                if name not in figures:
-                    raise ResultsError(f"{bench} at {corner}, GAIN {gain:02b} printed no {name}")
-                cells.append(number(figures[name]))
+                printed = name.replace("_db", f"_gain{gain}_db") if bench in ONE_RUN and gain else name
+                if printed not in figures:
+                    raise ResultsError(f"{bench} at {corner}, GAIN {gain:02b} printed no {printed}")
+                cells.append(number(figures[printed]))
             lines.append([label, f"{gain:02b}", unit, *cells])
     return lines
 

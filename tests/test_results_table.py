@@ -54,13 +54,15 @@ def write_runs(folder, skip=None):
     for _, bench, name, _, corners in results_table.STEP_FIGURES:
         for gain in results_table.STEPS:
             for number, corner in enumerate(corners):
-                run = folder / bench / (corner if gain == 0 else f"{corner}_gain_{gain}")
+                one_run = bench in results_table.ONE_RUN
+                run = folder / bench / (corner if gain == 0 or one_run else f"{corner}_gain_{gain}")
                 if (bench, corner, gain) == skip:
                     continue
                 run.mkdir(parents=True, exist_ok=True)
-                log = "post.log" if bench in ("loop", "im3") else "run.log"
+                log = {"loop": "post.log", "im3": "post.log", "model": "command.log"}.get(bench, "run.log")
+                printed = name.replace("_db", f"_gain{gain}_db") if one_run and gain else name
                 with open(run / log, "a") as handle:
-                    handle.write(f"{name} = {10 * gain + number + 0.5}\nNote: not a figure\n")
+                    handle.write(f"{printed} = {10 * gain + number + 0.5}\nNote: not a figure\n")
 
 
 def test_steps_table_puts_each_run_in_its_cell(tmp_path):
@@ -68,6 +70,8 @@ def test_steps_table_puts_each_run_in_its_cell(tmp_path):
     lines = {(line[0], line[1]): line for line in results_table.steps_table(str(tmp_path))}
     assert lines[("transimpedance at 1 MHz", "00")][3:] == ["0.5", "1.5", "2.5", "3.5"]
     assert lines[("differential phase margin", "11")][3:] == ["30.5", "31.5", "32.5", "33.5"]
+    # the model prints every step in its one run at a corner
+    assert lines[("dynamic range in 2 MHz (model)", "10")][3:] == ["20.5", "21.5", "22.5", "23.5"]
     # noise is run at tt and ss_hot only
     assert lines[("input-referred noise at 1 MHz", "10")][3:] == ["20.5", "", "21.5", ""]
 

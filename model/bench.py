@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 # numpy's BLAS on one thread, since the benches share the machine's cores
@@ -158,17 +159,22 @@ def fit_core(folder, header, netlist):
     # GAIN 00, then each step: its network, common mode and noise, and how well its Zt follows the transistors
     cores, errors = {}, {}
     freq, driven, loaded = read_runs(folder, 0)
-    base, input_shunt, output_shunt = nonlinear_core(folder, header, netlist, op, 0, freq, driven, loaded)
+    feedback, input_shunt, output_shunt = feedback_network(freq, driven, loaded)
+    mixer = fit.fit_mixer(freq, [(driven, -1.0), (loaded, 0.0)])
+    ota = fit.fit_ota(freq, [(driven, 0.0), (loaded, 1.0)], feedback)
+    base = nonlinear_parts(folder, header, netlist, op, 0, tia.Core(ota, feedback, mixer))
+    gm6 = base.stage.slopes[0]
+    if abs(gm6 / ota.gm6 - 1) > 0.05:
+        raise ModelError(f"gm6 is {gm6 * 1e3:.4g} mS at DC against {ota.gm6 * 1e3:.4g} mS in the AC fit")
     for step in STEPS:
-        if step:
-            freq, driven, loaded = read_runs(folder, step)
         if step == 0:
             cores[step] = base
-        elif own_point(points, step):
-            cores[step], _, _ = nonlinear_core(folder, header, netlist, points[step], step, freq, driven, loaded)
         else:
+            freq, driven, loaded = read_runs(folder, step)
             network, step_input, step_output = feedback_network(freq, driven, loaded)
             cores[step] = base.with_feedback(network, step_input - input_shunt, step_output - output_shunt)
+            if own_point(points, step):
+                cores[step] = moved_step(folder, header, netlist, points[step], step, cores[step], base)
         cores[step].network = networks[step]
         cores[step].common = fit.read_common_mode([folder / f"cm_{name}_gain{step}.txt"
                                                    for name in fit.COMMON_SOURCES], least=100)
@@ -181,17 +187,11 @@ def fit_core(folder, header, netlist):
     return cores, op, errors
 
 
-def nonlinear_core(folder, header, netlist, op, step, freq, driven, loaded):
-    """The linear model and the nonlinear parts at one step's operating point, with that step's network.
+def nonlinear_parts(folder, header, netlist, op, step, core):
+    """The core with its output-stage, first-stage and CMFB tables and stage-1 charge at one step's operating point.
 
-    The mixer source puts -1 A into the half circuit's input. The output
-    stage and CMFB are swept to the rails and a little past.
+    The output stage and CMFB are swept to the rails and a little past.
     """
-    feedback, input_shunt, output_shunt = feedback_network(freq, driven, loaded)
-    mixer = fit.fit_mixer(freq, [(driven, -1.0), (loaded, 0.0)])
-    ota = fit.fit_ota(freq, [(driven, 0.0), (loaded, 1.0)], feedback)
-    core = tia.Core(ota, feedback, mixer)
-
     span_drain = op["op_out_cm"] / tia.VALID_SHARE
     name = "" if step == 0 else f"_gain{step}"
     simulate(folder, f"output_stage{name}", decks.output_stage(header, netlist, op, SPAN_GATE, span_drain, step))
@@ -199,16 +199,21 @@ def nonlinear_core(folder, header, netlist, op, step, freq, driven, loaded):
                               least=(2 * decks.STAGE_STEPS + 1) ** 2, complex_values=False)
     gate = sweep["gate"] - op["op_stage1_cm"]
     drain = sweep["drain"] - op["op_out_cm"]
-    core.stage = fit.table_from_sweep(gate, drain, sweep["stage"])
-    core.first = fit.table_from_sweep(gate, drain, sweep["first"])
-    core.cmfb = fit.table_from_sweep(drain, sweep["sensen"] - op["op_out_cm"], sweep["cmfb"])
-    gm6 = core.stage.slopes[0]
-    if abs(gm6 / ota.gm6 - 1) > 0.05:
-        raise ModelError(f"gm6 is {gm6 * 1e3:.4g} mS at DC against {ota.gm6 * 1e3:.4g} mS in the AC fit"
-                         f" at step {step}")
+    core = replace(core, stage=fit.table_from_sweep(gate, drain, sweep["stage"]),
+                   first=fit.table_from_sweep(gate, drain, sweep["first"]),
+                   cmfb=fit.table_from_sweep(drain, sweep["sensen"] - op["op_out_cm"], sweep["cmfb"]))
     log = simulate(folder, f"gate_charge{name}", decks.gate_charge(header, netlist, op, SPAN_GATE, span_drain, step))
     core.charge = fit.gate_charge_table(log)
-    return core, input_shunt, output_shunt
+    return core
+
+
+def moved_step(folder, header, netlist, op, step, linear, base):
+    """A step whose operating point moved (the output-stage boost at GAIN 11): its own tables, and gm6 and G2 of
+    the linear model moved with the output stage's slopes, since the rest of the OTA stays where it is."""
+    core = nonlinear_parts(folder, header, netlist, op, step, linear)
+    (gm6, g2), (base_gm6, base_g2) = core.stage.slopes, base.stage.slopes
+    ota = replace(core.ota, gm6=core.ota.gm6 * gm6 / base_gm6, g2=core.ota.g2 + g2 - base_g2)
+    return replace(core, ota=ota)
 
 
 def load_line(core):

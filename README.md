@@ -82,9 +82,12 @@ The project's own rows, from the same run:
 ### GAIN steps
 
 GAIN[1:0] switches further Rf branches, and at 11 a further Cf, in parallel
-with each side's fixed feedback network. The table gives the short benches at
-every step and corner from the same run (extracted core); the dynamic range at
-each step is in `doc/dynamic_range.rst`.
+with each side's fixed feedback network. At 11 the networks load each output
+with 320 Ohm, so a switched PMOS source (`out_boost`) adds about 0.43 mA to
+each output stage there, and the supply current rises to about 3.3 mA at tt
+(2.4 mA at the other steps). The table gives the short benches at every step
+and corner from the same run (extracted core), and the model's dynamic range;
+`doc/dynamic_range.rst` has the dynamic range's parts.
 
 <!-- steps start -->
 <!-- steps end -->

@@ -83,9 +83,22 @@ def small_signal(header, netlist, steps=(0,)):
     def columns(names):
         return " ".join(f"real({name}) imag({name})" for name in names)
 
+    # each common-mode run turns its sources on and the previous run's off
+    common_sources = [("output", ["icmp", "icmn"]), ("cmc", ["icmc"]), ("stage1", ["icmsp", "icmsn"]),
+                      ("input", ["icmip", "icmin"])]
+
+    def common_run(index, suffix):
+        name, sources = common_sources[index]
+        previous = common_sources[index - 1][1] if index else []
+        switches = [f"alter {source} acmag=0" for source in previous]
+        switches += [f"alter {source} acmag=1" for source in sources]
+        run = [f"ac {AC_SWEEP}", lets(common), f"wrdata cm_{name}{suffix}.txt {columns(common)}"]
+        return "\n".join(switches + run)
+
     blocks = []
     for step in steps:
         suffix = f"_gain{step}"
+        common_runs = "\n\n".join(common_run(index, suffix) for index in range(len(common_sources)))
         blocks.append(f"""
 * gain step {step}
 alterparam gain={step}
@@ -118,38 +131,12 @@ ac {AC_SWEEP}
 {lets(network)}
 wrdata ac_output{suffix}.txt {columns(half)} {columns(network)}
 
-* common mode, into the outputs and into cmc
+* common mode, into the outputs, cmc, the stage-1 nodes and the inputs
 alter vfbb acmag=0
 alter iinjp acmag=0
 alter iinjn acmag=0
 alter iinjn acphase=0
-alter icmp acmag=1
-alter icmn acmag=1
-ac {AC_SWEEP}
-{lets(common)}
-wrdata cm_output{suffix}.txt {columns(common)}
-alter icmp acmag=0
-alter icmn acmag=0
-alter icmc acmag=1
-ac {AC_SWEEP}
-{lets(common)}
-wrdata cm_cmc{suffix}.txt {columns(common)}
-
-alter icmc acmag=0
-alter icmsp acmag=1
-alter icmsn acmag=1
-ac {AC_SWEEP}
-{lets(common)}
-wrdata cm_stage1{suffix}.txt {columns(common)}
-
-alter icmsp acmag=0
-alter icmsn acmag=0
-alter icmip acmag=1
-alter icmin acmag=1
-ac {AC_SWEEP}
-{lets(common)}
-wrdata cm_input{suffix}.txt {columns(common)}
-
+{common_runs}
 alter icmip acmag=0
 alter icmin acmag=0
 alter iin acmag=1

@@ -1,29 +1,13 @@
 """The netlisted feedback leaf against the gain-step interface."""
 
 from collections import Counter
-from pathlib import Path
 
 import pytest
+from leaf_netlist import FOLDER, netlisted, read_leaf
 
-NETLIST = Path(__file__).resolve().parent.parent / "build" / "netlist" / "fb_net.spice"
-
+NETLIST = FOLDER / "fb_net.spice"
 PINS = ["a", "b", "vss", "step1", "step2", "step3"]
 UNITS_PER_LINE = {"step1": 1, "step2": 2, "step3": 4}
-
-
-def read_leaf(text):
-    pins, devices = None, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            pins = words[2:]
-        elif words[0].startswith("X"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            parameters = dict(word.split("=", 1) for word in words if "=" in word)
-            devices.append({"name": words[0], "model": nodes[-1], "nodes": nodes[:-1], **parameters})
-    return pins, devices
 
 
 def by_model(devices, model):
@@ -43,9 +27,7 @@ def switched_units(devices):
 
 @pytest.fixture(scope="module")
 def leaf():
-    if not NETLIST.exists():
-        pytest.fail(f"{NETLIST} is missing: run `make netlists` first")
-    return read_leaf(NETLIST.read_text())
+    return netlisted("fb_net")
 
 
 def test_pins_follow_the_shared_interface(leaf):

@@ -1,27 +1,15 @@
 """The netlisted output-stage boost against its place in tia_core."""
 
-from pathlib import Path
-
 import pytest
+from leaf_netlist import FOLDER, netlisted, read_leaf
 
-NETLIST = Path(__file__).resolve().parent.parent / "build" / "netlist" / "out_boost.spice"
-
+NETLIST = FOLDER / "out_boost.spice"
 PINS = ["vdd", "vss", "outp", "outn", "pbias", "step3"]
 
 
-def read_leaf(text):
-    pins, devices = None, {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            pins = words[2:]
-        elif words[0].startswith("X"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            parameters = dict(word.split("=", 1) for word in words if "=" in word)
-            devices[words[0]] = {"model": nodes[-1], "nodes": nodes[:-1], **parameters}
-    return pins, devices
+def read_boost(text):
+    pins, devices = read_leaf(text)
+    return pins, {device["name"]: device for device in devices}
 
 
 def size(device):
@@ -39,9 +27,8 @@ def source_branch(devices, output):
 
 @pytest.fixture(scope="module")
 def leaf():
-    if not NETLIST.exists():
-        pytest.fail(f"{NETLIST} is missing: run `make netlists` first")
-    return read_leaf(NETLIST.read_text())
+    pins, devices = netlisted("out_boost")
+    return pins, {device["name"]: device for device in devices}
 
 
 def test_pins_follow_tia_core(leaf):
@@ -79,6 +66,6 @@ def test_no_device_is_multiplied(leaf):
 def test_a_mismatched_half_is_seen(leaf):
     text = NETLIST.read_text()
     line = next(line for line in text.splitlines() if line.startswith("XM2N "))
-    _, devices = read_leaf(text.replace(line, line.replace(" ng=", " ng=1")))
+    _, devices = read_boost(text.replace(line, line.replace(" ng=", " ng=1")))
     with pytest.raises(AssertionError):
         test_halves_match((None, devices))

@@ -30,12 +30,11 @@ phase margin would fall to about 46 deg with the fast passives.
 
 At GAIN 11 each output must also drive about 0.7 mA peak into its 320 Ohm
 network at the two-tone test's peaks, against the second stage's 1 mA of bias,
-and IM3 at ff_hot came to -58.3 dBc. A PMOS current source on each output,
-half of the second stage's M7 on the same bias line behind a PMOS switch at
-its source, is switched on with step3 and adds about 0.43 mA a side (at tt).
-IM3 at GAIN 11 is then -70.4 dBc at ff_hot, and the supply current at GAIN 11
-is about 3.3 mA at tt. The active-current limit of the specification is
-judged at GAIN 00.
+so M6's current and gm swing by a factor of about 2.7 over the test. IM3 at
+GAIN 11 then reads -58.3 dBc at ff_hot against the project's -60 dBc row.
+This row is open (the open list ``signoff/pending``). A switched boost of
+the output stage's bias was drawn and met it, but was withdrawn because the
+wake bench could not finish with it (design failure notes).
 
 Two PMOS clamps run from the input pair's tail to both first-stage outputs,
 with their gates on the PMOS bias line. They are off in normal operation and

@@ -406,12 +406,12 @@ and its gm with it, so the loop divides the products by too little. M6P stayed
 in saturation, its Vds at least 61 mV above the model's Vdsat. The CM sensing
 ratio at the held swing read 0.34.
 
-The leaf out_boost now adds a PMOS current source on each output at GAIN 11
-only: half of M7 on pbias, behind a PMOS switch at its source that step3 turns
+A leaf out_boost (commit 9b0deb9) added a PMOS current source on each output
+at GAIN 11 only: half of M7 on pbias, behind a PMOS switch at its source that step3 turns
 on. Scratch runs at ff_hot with 35, 42, 49 and 56 fingers gave 0.37, 0.44, 0.50
 and 0.55 mA a side and -67.9, -69.2, -70.4 and -71.5 dBc. We kept 49 fingers,
 half of M7 with the same finger, which gives 0.43 mA at tt and 0.35 mA at
-ss_cold after the switch's 13 to 18 mV. IM3 at GAIN 11 is now -84.2, -72.0,
+ss_cold after the switch's 13 to 18 mV. IM3 at GAIN 11 was then -84.2, -72.0,
 -78.2 and -70.4 dBc at tt, ss_cold, ss_hot and ff_hot, and -67.9 dBc at ff,
 1.08 V, 85 C with bcs passives, where the circuit without the boost gave -56.0
 dBc. The CM sensing ratio at GAIN 11 is 0.86, 0.88, 0.85 and 0.60. At ff_hot
@@ -485,3 +485,19 @@ common mode. The model now takes the first stage's current on the output
 stage's grid and each step's network as a DC table of its input end and the
 voltage across it. The worst of the three steps then came to 1.8 dB at
 ff_hot and 0.9 dB at ss_hot.
+
+Output-stage boost withdrawn: the wake bench stalled
+----------------------------------------------------
+With out_boost in tia_core, the wake bench's starts became slow and uneven:
+951 s of CPU for one start at tt where the other took 251 s, 852 s for the
+second start at ss_cold, and in the clean-clone CI run on commit c0f7993 the
+second start at tt stopped after 1560 s on "timestep too small" at 269 ns,
+in power-down with the outputs forced to VDD. Without the boost the same
+bench took 240 to 370 s a start in six runs at tt and ff_hot. With the switch
+open, the source of each boost device is a node that only leakage holds, the
+kind of node that stalled this bench once before (the clock gate's stack
+node). We took the boost out of tia_core so that the macro's wake-up rows are
+judged again, and IM3 at GAIN 11 at ff_hot (-58.3 dBc) stands open with this
+as its first attempt. The next attempt is a boost switched at its gate, which
+leaves no floating node, with its charge on pbias at the step change to be
+checked in the gain-change bench.

@@ -63,14 +63,9 @@ node vz gives.
 Gain steps
 ----------
 The OTA, the mixer and the nonlinear parts of the output stage, first stage
-and CMFB are the same at GAIN 00, 01 and 10, since the switches sit at the
-virtual ground and leave the operating point where it is. They are fitted
-once, at GAIN 00. At GAIN 11 the output-stage boost adds about 0.43 mA to
-each output (at tt) and moves the output common mode by a few mV, so the
-bench fits the OTA, the output-stage and CMFB tables and the stage-1 charge
-again there, with the boost on in those decks. A step counts as moved when
-any common mode of its operating point differs from GAIN 00 by more than
-1 mV.
+and CMFB are the same at every step, since the switches sit at the virtual
+ground and leave the operating point where it is (the bench stops if a step
+moves any common mode by more than 1 mV). They are fitted once, at GAIN 00.
 Each step then brings its own:
 
 - Feedback network. Rf and Cf come from a lone fb_net with its step lines

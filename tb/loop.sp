@@ -10,8 +10,6 @@ xcmfb vdd vss outp outn vcm pbias cmc cmfb
 xfbp outp inn vss step1 step2 step3 fb_net
 xfbn outn inp vss step1 step2 step3 fb_net
 xwake vdd vss outp outn cmc hold preset wake_sw
-* the output-stage boost is part of the OTA, so it sits on the driving side
-xboost vdd vss drivep driven pbias step3 out_boost
 
 .param gain=0
 .include parts/gain.spice

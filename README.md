@@ -82,12 +82,13 @@ The project's own rows, from the same run:
 ### GAIN steps
 
 GAIN[1:0] switches further Rf branches, and at 11 a further Cf, in parallel
-with each side's fixed feedback network. At 11 the networks load each output
-with 320 Ohm, so a switched PMOS source (`out_boost`) adds about 0.43 mA to
-each output stage there, and the supply current rises to about 3.3 mA at tt
-(2.4 mA at the other steps). The table gives the short benches at every step
-and corner from the same run (extracted core), and the model's dynamic range;
-`doc/dynamic_range.rst` has the dynamic range's parts.
+with each side's fixed feedback network. The table gives the short benches
+at every step and corner from the same run (extracted core), and the model's
+dynamic range; `doc/dynamic_range.rst` has the dynamic range's parts. At
+GAIN 11 the 320 Ohm networks load each output with about 0.7 mA at the
+two-tone test's peaks, and IM3 there reads -58.3 dBc at ff_hot against the
+project's -60 dBc row, which stands open in `signoff/pending` (the design
+failure notes give the attempt so far).
 
 <!-- steps start -->
 <!-- steps end -->

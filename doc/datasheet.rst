@@ -290,11 +290,16 @@ are outside the model and are marked so in the record.
 
 The dynamic range takes one tone against the output noise integrated from 0.1
 to 2.1 MHz, a 2 MHz channel clear of DC that holds both test tones and their
-products. The model's IM3 stays under -60 dBc up to the largest swing it
-covers (270 mV peak per tone) at every corner, so the tone is taken there and
-the figure is a lower bound: 68.4 dB at tt in the record of
-``make dynamic-range`` (the Dynamic-range record gives every corner with its
-parts), against the specification's 64 dB.
+products. The model searches the tone level at which its two-tone IM3 reaches
+-60 dBc, and the bench checks that level with a transistor two-tone in the
+same run (the row model IM3 against transistors at its -60 dBc level). At
+GAIN 00 the level is about 390 mV per tone at tt, where the output nears VSS
+and M6 enters triode, and the dynamic range is 71.6 dB against the
+specification's 64 dB. It grows at the lower steps (81.2 dB at GAIN 11 at tt),
+because the noise limit grows with the step while the level stays near the
+rails. The Dynamic-range record (``make dynamic-range``, on commit bc0f200,
+whose analog circuit is the one released) gives every corner and step with
+its parts, and the table of GAIN steps gives the sign-off run's figures.
 
 .. image:: dynamic_range.png
 

@@ -237,10 +237,12 @@ step up to 00 in 108 ns, the time constant of Rf Cf at 00.
 
 Curves
 ------
-The curves below were drawn by ``doc/plots.py`` from ``signoff sim`` runs at tt
-of the ac, im3, noise and wake benches on commit 1c1f342 (source: extracted
-core). Transimpedance is flat at 5.0 kOhm to about 8 MHz, where Cf takes over,
-and the input impedance is 134 Ohm at 5 MHz.
+The curves below were drawn by ``doc/plots.py`` from the tt runs of the ac,
+gain-change, im3, noise and wake benches in the sign-off run on commit 4f3c859
+(``.ci/run`` on a clean clone; source: extracted core). The step curves and
+the gain-change curve are in the section GAIN steps above. Transimpedance is
+flat at 5.0 kOhm to about 8 MHz, where Cf takes over, and the input impedance
+is 134 Ohm at 5 MHz.
 
 .. image:: impedance_tt.png
 

@@ -9,8 +9,9 @@ PARTS = ROOT / "tb" / "parts"
 AC_SWEEP = "dec 20 1k 1g"
 NOISE_SWEEP = "dec 20 10k 10meg"
 
-# output-stage sweep: steps on each side of the closed-loop point
-STAGE_STEPS = 20
+# DC table sweeps: steps on each side of the closed-loop point. With 20, the density check of
+# the output-stage tables read 0.22% against 0.2% at ss_cold with the planted bias fault.
+STAGE_STEPS = 24
 
 # gate-charge sweeps: points on each side of the closed-loop point, and the
 # AC frequency at which the capacitances are read

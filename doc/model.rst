@@ -255,6 +255,14 @@ against 23.0 ns for the slowest pole of the model's closed loop.
 
 Limits
 ------
+The bench's transistor two-tones take their tone currents from the model's
+Zt, and the model is compared at the tones the transistors gave, which must
+be within 10% of the asked level. A circuit that takes the tests outside
+what the model follows (harmonic balance that does not settle, swings past
+the sweeps, tones further off) gets only its loop gain at 1.4 MHz printed,
+and every other figure is missing, so its rows fail; a failed ngspice run
+stops the bench. The planted bias fault is caught that way.
+
 The model can't see:
 
 - Swings past its sweeps. The bench and the records refuse a tone pattern

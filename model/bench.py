@@ -90,14 +90,14 @@ def environment():
 
 
 # Fit
-def read_operating_points(log):
+def read_operating_points(log, steps=STEPS):
     """The operating point of every step; the switches sit at the virtual ground, so they must not move it."""
     points = {}
-    for step in STEPS:
+    for step in steps:
         names = [f"{name}_gain{step}" for name in OPERATING_POINT]
         values = fit.read_values(log, names)
         points[step] = {name: values[f"{name}_gain{step}"] for name in OPERATING_POINT}
-    for step in STEPS[1:]:
+    for step in steps[1:]:
         shift = max(abs(points[step][name] - points[0][name]) for name in OPERATING_POINT)
         if shift > 1e-3:
             raise ModelError(f"GAIN step {step} moves the operating point by {shift * 1e3:.3g} mV")
@@ -134,6 +134,20 @@ def zt_error(core, freq, driven):
     return np.max(np.abs(tia.transimpedance(core, freq[inside]) / (2 * driven["vo"][inside]) - 1))
 
 
+def linear_core(folder, header, netlist, steps):
+    """The linear model at GAIN 00 from the small-signal runs of the given steps, its operating point, its AC
+    runs and the lone network's shunts to ground at each end. The mixer source puts -1 A into the half circuit's
+    input.
+    """
+    log = simulate(folder, "small_signal", decks.small_signal(header, netlist, steps))
+    op = read_operating_points(log, steps)
+    freq, driven, loaded = read_runs(folder, 0)
+    feedback, input_shunt, output_shunt = feedback_network(freq, driven, loaded)
+    mixer = fit.fit_mixer(freq, [(driven, -1.0), (loaded, 0.0)])
+    ota = fit.fit_ota(freq, [(driven, 0.0), (loaded, 1.0)], feedback)
+    return tia.Core(ota, feedback, mixer), op, (freq, driven, loaded), (input_shunt, output_shunt)
+
+
 def fit_core(folder, header, netlist):
     """Every element of the model, from the bench's own block runs at this corner, with the core at each step.
 
@@ -143,15 +157,8 @@ def fit_core(folder, header, netlist):
     network's shunts to ground (which the OTA's Cin and C2 hold at GAIN 00),
     its own common-mode response and its own noise.
     """
-    log = simulate(folder, "small_signal", decks.small_signal(header, netlist, STEPS))
-    op = read_operating_points(log)
-
-    # linear model at GAIN 00; the mixer source puts -1 A into the half circuit's input
-    freq, driven, loaded = read_runs(folder, 0)
-    feedback, input_shunt, output_shunt = feedback_network(freq, driven, loaded)
-    mixer = fit.fit_mixer(freq, [(driven, -1.0), (loaded, 0.0)])
-    ota = fit.fit_ota(freq, [(driven, 0.0), (loaded, 1.0)], feedback)
-    core = tia.Core(ota, feedback, mixer)
+    core, op, (freq, driven, loaded), (input_shunt, output_shunt) = linear_core(folder, header, netlist, STEPS)
+    ota = core.ota
 
     # output stage and CMFB, swept to the rails and a little past
     span_drain = op["op_out_cm"] / tia.VALID_SHARE
@@ -343,7 +350,28 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
+def loop_gain_db(core, freq=1.4e6):
+    return 20 * math.log10(abs(tia.loop_gain(core, [freq])[0]))
+
+
+def main_linear():
+    """The linear model at GAIN 00 alone: its loop gain at the upper IM3 product, in a short run."""
+    try:
+        header, netlist, folder = environment()
+        core = linear_core(folder, header, netlist, (0,))[0]
+    except (ModelError, measure.MeasureError) as error:
+        raise SystemExit(f"model: {error}") from None
+    print(f"loop_gain_1400k_db = {loop_gain_db(core):.5g}")
+    print(f"gm1_ms = {core.ota.gm1 * 1e3:.5g}")
+    print(f"gm6_ms = {core.ota.gm6 * 1e3:.5g}")
+    print(f"cpu_s = {cpu_seconds():.5g}")
+
+
 def main():
+    if sys.argv[1:] == ["--linear"]:
+        return main_linear()
+    if sys.argv[1:]:
+        raise SystemExit(f"model: unknown arguments {' '.join(sys.argv[1:])}; the only one is --linear")
     try:
         header, netlist, folder = environment()
         cores, op, errors = fit_core(folder, header, netlist)
@@ -353,7 +381,7 @@ def main():
     # The linear model's loop gain stands once the fit does. Where the circuit then takes the two-tone
     # tests outside what the model follows, it is printed alone and every other figure is missing, which
     # fails its rows; a failed ngspice run still stops the bench.
-    loop_gain = 20 * math.log10(abs(tia.loop_gain(cores[0], [1.4e6])[0]))
+    loop_gain = loop_gain_db(cores[0])
     try:
         transistor = {step: transistor_im3(folder, header, netlist, AMPLITUDE, f"two_tone_gain{step}", step)
                       for step in STEPS}

@@ -66,12 +66,19 @@ test: netlists layout sequencer pytest layout-rules signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration whole, then the open list
+# Every configuration whole, side by side, each into its own log; then each log with its
+# bench and fault times, and the open list.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
-	@status=0; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || status=1; \
-		$(PYTHON) tb/bench_times.py build/signoff/$$(basename $$config .toml) || status=1; \
+	@mkdir -p build; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/signoff-$$name.status; \
+		{ signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+		test "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
+		$(PYTHON) tb/bench_times.py build/signoff/$$name || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

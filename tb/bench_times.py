@@ -1,4 +1,4 @@
-"""ngspice CPU time of every bench run of a sign-off, summed over the circuits of each deck."""
+"""ngspice CPU time of every bench run of a sign-off, summed over the circuits of each deck, and each fault's wall time."""
 
 import re
 import sys
@@ -20,6 +20,18 @@ def run_times(folder):
     return times
 
 
+def fault_times(folder):
+    """{fault: seconds} from the first file that the fault check wrote in its folder to the last."""
+    times = {}
+    faults = Path(folder, "faults")
+    for fault in sorted(faults.iterdir()) if faults.is_dir() else []:
+        stamps = [path.stat().st_mtime for path in fault.rglob("*") if path.is_file()]
+        if not stamps:
+            raise SystemExit(f"bench_times: fault folder {fault} holds no file")
+        times[fault.name] = max(stamps) - min(stamps)
+    return times
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/alma_tia"
     times = run_times(folder)
@@ -29,6 +41,11 @@ def main():
         runs = [seconds for (name, _), seconds in times.items() if name == bench]
         print(f"{bench:8} {len(runs):4}   {sum(runs):11.1f}   {max(runs):17.1f}")
     print(f"all      {len(times):4}   {sum(times.values()):11.1f}")
+    faults = fault_times(folder)
+    if faults:
+        print("fault                              wall s")
+        for name, seconds in faults.items():
+            print(f"{name:34} {seconds:6.0f}")
 
 
 if __name__ == "__main__":

@@ -170,6 +170,24 @@ def test_bench_times_sum_each_run(tmp_path):
         bench_times.run_times(tmp_path)
 
 
+def test_fault_times_first_to_last_file(tmp_path):
+    import os
+
+    import bench_times
+
+    for fault, stamps in [("slow_fault", (1000, 1400, 1250)), ("quick_fault", (2000, 2030))]:
+        folder = tmp_path / "faults" / fault / "run"
+        folder.mkdir(parents=True)
+        for index, stamp in enumerate(stamps):
+            path = folder / f"file{index}.log"
+            path.write_text("x")
+            os.utime(path, (stamp, stamp))
+    assert bench_times.fault_times(tmp_path) == {"quick_fault": 30, "slow_fault": 400}
+    (tmp_path / "faults" / "empty_fault").mkdir()
+    with pytest.raises(SystemExit, match="holds no file"):
+        bench_times.fault_times(tmp_path)
+
+
 # Driver: open-circuit gain -A with output impedance Zo, into a load ZL. The return
 # ratio of that break is A ZL/(ZL + Zo), while one series voltage source reads A + Zo/ZL.
 def driver_and_load(gain, zo, zl):

@@ -62,6 +62,7 @@ STEP_FIGURES = [
     ("differential phase margin", "loop", "dm_pm_deg", "deg", CORNERS),
     ("common-mode phase margin", "loop", "cm_pm_deg", "deg", CORNERS),
     ("IM3 at 200 mV a tone", "im3", "im3_dbc", "dBc", CORNERS),
+    ("CM sensing at full swing over rest", "im3", "cm_sense_ratio", "", CORNERS),
     ("input-referred noise at 1 MHz", "noise", "in_parthz", "pA/rtHz", ("tt", "ss_hot")),
     ("dynamic range in 2 MHz (model)", "model", "dr_db", "dB", CORNERS),
 ]

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 # numpy's BLAS on one thread, since the benches share the machine's cores
@@ -91,17 +92,19 @@ def environment():
 
 # Fit
 def read_operating_points(log):
-    """The operating point of every step; the switches sit at the virtual ground, so they must not move it."""
+    """The operating point of every step. The switches sit at the virtual ground and leave it where it is,
+    but the output-stage boost at GAIN 11 moves it, so a step that moves it gets nonlinear parts of its own."""
     points = {}
     for step in STEPS:
         names = [f"{name}_gain{step}" for name in OPERATING_POINT]
         values = fit.read_values(log, names)
         points[step] = {name: values[f"{name}_gain{step}"] for name in OPERATING_POINT}
-    for step in STEPS[1:]:
-        shift = max(abs(points[step][name] - points[0][name]) for name in OPERATING_POINT)
-        if shift > 1e-3:
-            raise ModelError(f"GAIN step {step} moves the operating point by {shift * 1e3:.3g} mV")
-    return points[0]
+    return points
+
+
+def own_point(points, step):
+    """Whether a step sits more than 1 mV from GAIN 00 anywhere in its operating point."""
+    return max(abs(points[step][name] - points[0][name]) for name in OPERATING_POINT) > 1e-3
 
 
 def read_runs(folder, step):
@@ -138,44 +141,33 @@ def fit_core(folder, header, netlist):
     """Every element of the model, from the bench's own block runs at this corner, with the core at each step.
 
     The OTA, the mixer and the nonlinear parts (output stage, first stage,
-    the stage-1 node's charge and the CMFB) come from GAIN 00. Each step
-    has its own feedback network (linear fit and DC table), the change of the
-    network's shunts to ground (which the OTA's Cin and C2 hold at GAIN 00),
-    its own common-mode response and its own noise.
+    the stage-1 node's charge and the CMFB) come from GAIN 00, and again from
+    any step whose operating point differs (GAIN 11, where the output-stage
+    boost is on). Each step has its own feedback network (linear fit and DC
+    table), the change of the network's shunts to ground (which the OTA's Cin
+    and C2 hold at GAIN 00), its own common-mode response and its own noise.
     """
     log = simulate(folder, "small_signal", decks.small_signal(header, netlist, STEPS))
-    op = read_operating_points(log)
+    points = read_operating_points(log)
+    op = points[0]
+
+    # each step's feedback network in DC, over the input's swing and the output's
+    span_drain = op["op_out_cm"] / tia.VALID_SHARE
+    simulate(folder, "network", decks.network_sweep(header, netlist, op, SPAN_INPUT, span_drain, STEPS))
+    _, sweep = fit.read_sweep(folder / "network.txt", ["input", "across"] + [f"network_{step}" for step in STEPS],
+                              least=(2 * decks.STAGE_STEPS + 1) ** 2, complex_values=False)
+    networks = {step: fit.table_from_sweep(sweep["input"] - op["op_in_cm"], sweep["across"], sweep[f"network_{step}"])
+                for step in STEPS}
 
     # linear model at GAIN 00; the mixer source puts -1 A into the half circuit's input
     freq, driven, loaded = read_runs(folder, 0)
     feedback, input_shunt, output_shunt = feedback_network(freq, driven, loaded)
     mixer = fit.fit_mixer(freq, [(driven, -1.0), (loaded, 0.0)])
     ota = fit.fit_ota(freq, [(driven, 0.0), (loaded, 1.0)], feedback)
-    core = tia.Core(ota, feedback, mixer)
-
-    # output stage and CMFB, swept to the rails and a little past
-    span_drain = op["op_out_cm"] / tia.VALID_SHARE
-    simulate(folder, "output_stage", decks.output_stage(header, netlist, op, SPAN_GATE, span_drain))
-    _, sweep = fit.read_sweep(folder / "stage.txt", ["gate", "drain", "sensen", "stage", "first", "cmfb"],
-                              least=(2 * decks.STAGE_STEPS + 1) ** 2, complex_values=False)
-    gate = sweep["gate"] - op["op_stage1_cm"]
-    drain = sweep["drain"] - op["op_out_cm"]
-    core.stage = fit.table_from_sweep(gate, drain, sweep["stage"])
-    core.first = fit.table_from_sweep(gate, drain, sweep["first"])
-    core.cmfb = fit.table_from_sweep(drain, sweep["sensen"] - op["op_out_cm"], sweep["cmfb"])
-    gm6 = core.stage.slopes[0]
+    base = nonlinear_parts(folder, header, netlist, op, 0, tia.Core(ota, feedback, mixer, network=networks[0]))
+    gm6 = base.stage.slopes[0]
     if abs(gm6 / ota.gm6 - 1) > 0.05:
         raise ModelError(f"gm6 is {gm6 * 1e3:.4g} mS at DC against {ota.gm6 * 1e3:.4g} mS in the AC fit")
-    log = simulate(folder, "gate_charge", decks.gate_charge(header, netlist, op, SPAN_GATE, span_drain))
-    core.charge = fit.gate_charge_table(log)
-
-    # each step's feedback network in DC, over the input's swing and the output's
-    simulate(folder, "network", decks.network_sweep(header, netlist, op, SPAN_INPUT, span_drain, STEPS))
-    _, sweep = fit.read_sweep(folder / "network.txt", ["input", "across"] + [f"network_{step}" for step in STEPS],
-                              least=(2 * decks.STAGE_STEPS + 1) ** 2, complex_values=False)
-    networks = {step: fit.table_from_sweep(sweep["input"] - op["op_in_cm"], sweep["across"], sweep[f"network_{step}"])
-                for step in STEPS}
-    core.network = networks[0]
 
     # each step: its network, common mode and noise, and how well its Zt follows the transistors
     cores, errors = {}, {}
@@ -183,10 +175,12 @@ def fit_core(folder, header, netlist):
         if step:
             freq, driven, loaded = read_runs(folder, step)
             network, step_input, step_output = feedback_network(freq, driven, loaded)
-            cores[step] = core.with_feedback(network, step_input - input_shunt, step_output - output_shunt,
+            cores[step] = base.with_feedback(network, step_input - input_shunt, step_output - output_shunt,
                                              networks[step])
+            if own_point(points, step):
+                cores[step] = moved_step(folder, header, netlist, points[step], step, cores[step], base)
         else:
-            cores[step] = core
+            cores[step] = base
         cores[step].common = fit.read_common_mode([folder / f"cm_{name}_gain{step}.txt"
                                                    for name in fit.COMMON_SOURCES], least=100)
         noise_freq, noise = fit.read_sweep(folder / f"noise_gain{step}.txt", ["input", "output"], least=20,
@@ -196,6 +190,35 @@ def fit_core(folder, header, netlist):
         if errors[step] > 0.02:
             raise ModelError(f"model Zt at step {step} is {100 * errors[step]:.2g}% off the AC run below 10 MHz")
     return cores, op, errors
+
+
+def nonlinear_parts(folder, header, netlist, op, step, core):
+    """The core with its output-stage, first-stage and CMFB tables and stage-1 charge at one step's operating point.
+
+    The output stage and CMFB are swept to the rails and a little past.
+    """
+    span_drain = op["op_out_cm"] / tia.VALID_SHARE
+    name = "" if step == 0 else f"_gain{step}"
+    simulate(folder, f"output_stage{name}", decks.output_stage(header, netlist, op, SPAN_GATE, span_drain, step))
+    _, sweep = fit.read_sweep(folder / "stage.txt", ["gate", "drain", "sensen", "stage", "first", "cmfb"],
+                              least=(2 * decks.STAGE_STEPS + 1) ** 2, complex_values=False)
+    gate = sweep["gate"] - op["op_stage1_cm"]
+    drain = sweep["drain"] - op["op_out_cm"]
+    core = replace(core, stage=fit.table_from_sweep(gate, drain, sweep["stage"]),
+                   first=fit.table_from_sweep(gate, drain, sweep["first"]),
+                   cmfb=fit.table_from_sweep(drain, sweep["sensen"] - op["op_out_cm"], sweep["cmfb"]))
+    log = simulate(folder, f"gate_charge{name}", decks.gate_charge(header, netlist, op, SPAN_GATE, span_drain, step))
+    core.charge = fit.gate_charge_table(log)
+    return core
+
+
+def moved_step(folder, header, netlist, op, step, linear, base):
+    """A step whose operating point moved (the output-stage boost at GAIN 11): its own tables, and gm6 and G2 of
+    the linear model moved with the output stage's slopes, since the rest of the OTA stays where it is."""
+    core = nonlinear_parts(folder, header, netlist, op, step, linear)
+    (gm6, g2), (base_gm6, base_g2) = core.stage.slopes, base.stage.slopes
+    ota = replace(core.ota, gm6=core.ota.gm6 * gm6 / base_gm6, g2=core.ota.g2 + g2 - base_g2)
+    return replace(core, ota=ota)
 
 
 def load_line(core):

@@ -56,6 +56,14 @@ xstep3 step3 step3_in vdd vss sg13g2_inv_1
 """
 
 
+def boost(step):
+    """The output-stage boost on the stage's outputs and pbias, with step3 from a kit inverter as in tia_core."""
+    return f"""xboost vdd vss outp outn pbias step3 out_boost
+vstep3 step3_in 0 dc {'0' if step >= 3 else '{vdd}'}
+xstep3 step3 step3_in vdd vss sg13g2_inv_1
+"""
+
+
 def small_signal(header, netlist, steps=(0,)):
     """Operating point, in-loop AC, common-mode AC, a lone feedback network and .noise, at each gain step.
 
@@ -173,7 +181,7 @@ set num_threads=1
 """
 
 
-def output_stage(header, netlist, op, span_gate, span_drain):
+def output_stage(header, netlist, op, span_gate, span_drain, step=0):
     """One output stage and the CMFB alone, each swept in DC over a grid around the closed-loop point.
 
     The P side's stage-1 node (reached by its name inside the OTA) and output
@@ -196,7 +204,7 @@ xvcm vdd vss pd_a vcm vcm_ref
 xota vdd vss inp inn outp outn pbias nbias cmc ota
 xcmfb vdd vss sensep sensen vcm pbias cmc_sense cmfb
 xpd pd_a vdd vdd vss sg13g2_inv_1
-.nodeset v(pbias)={{vdd-0.46}} v(nbias)={{vdd < 1.1 ? 0.48 : 0.42}} v(gref)={{vdd-0.5}} v(ibias)=0.43
+{boost(step)}.nodeset v(pbias)={{vdd-0.46}} v(nbias)={{vdd < 1.1 ? 0.48 : 0.42}} v(gref)={{vdd-0.5}} v(ibias)=0.43
 
 * inputs, the N side and both cmc nodes at their closed-loop values
 vinp inp 0 dc {op['op_in_cm']:.6g}
@@ -230,7 +238,7 @@ wrdata stage.txt gate drain sensen stage first cmfb
 """
 
 
-def gate_charge(header, netlist, op, span_gate, span_drain):
+def gate_charge(header, netlist, op, span_gate, span_drain, step=0):
     """The stage-1 node's capacitance to its own voltage and to the output's, along two sweeps through the closed-loop point.
 
     Both sides sit at the same DC point and are driven in antiphase, so that
@@ -262,7 +270,7 @@ destroy all""")
 xbias vdd vss ibias pd_a pbias nbias bias_bank
 xota vdd vss inp inn outp outn pbias nbias cmc ota
 xpd pd_a vdd vdd vss sg13g2_inv_1
-.nodeset v(pbias)={{vdd-0.46}} v(nbias)={{vdd < 1.1 ? 0.48 : 0.42}} v(gref)={{vdd-0.5}} v(ibias)=0.43
+{boost(step)}.nodeset v(pbias)={{vdd-0.46}} v(nbias)={{vdd < 1.1 ? 0.48 : 0.42}} v(gref)={{vdd-0.5}} v(ibias)=0.43
 
 vinp inp 0 dc {op['op_in_cm']:.6g}
 vinn inn 0 dc {op['op_in_cm']:.6g}

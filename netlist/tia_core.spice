@@ -17,5 +17,7 @@ xfbn OUTN INP VSS step1 step2 step3 fb_net
 * wake-up switches
 xwake VDD VSS OUTP OUTN cmc hold preset wake_sw
 
+* output-stage boost at GAIN 11
+xboost VDD VSS OUTP OUTN pbias step3 out_boost
 
 .ends tia_core

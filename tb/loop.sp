@@ -10,6 +10,8 @@ xcmfb vdd vss outp outn vcm pbias cmc cmfb
 xfbp outp inn vss step1 step2 step3 fb_net
 xfbn outn inp vss step1 step2 step3 fb_net
 xwake vdd vss outp outn cmc hold preset wake_sw
+* the boost belongs to the OTA's output stage, so it sits on the driving side
+xboost vdd vss drivep driven pbias step3 out_boost
 
 .param gain=0
 .include parts/gain.spice

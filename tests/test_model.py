@@ -504,8 +504,17 @@ def test_operating_point_needs_every_value_at_every_step():
         bench.read_operating_points(os.path.join(CASES, "model_op_missing.log"))
     with pytest.raises(tia.ModelError, match="not a number"):
         bench.read_operating_points(os.path.join(CASES, "model_op_garbled.log"))
-    with pytest.raises(tia.ModelError, match="step 3 moves the operating point by 8.74 mV"):
-        bench.read_operating_points(os.path.join(CASES, "model_op_moved.log"))
+
+
+def test_a_step_that_moves_the_operating_point_gets_its_own_fit():
+    points = bench.read_operating_points(os.path.join(CASES, "model_op_moved.log"))
+    assert points[3]["op_out_cm"] == pytest.approx(0.4312)
+    assert [bench.own_point(points, step) for step in (1, 2, 3)] == [False, False, True]
+    # 0.9 mV is still the same point, 1.1 mV is not
+    points[1]["op_cmc"] += 0.9e-3
+    points[2]["op_stage1_cm"] -= 1.1e-3
+    assert not bench.own_point(points, 1)
+    assert bench.own_point(points, 2)
 
 
 def test_ngspice_errors_are_found_in_the_log():

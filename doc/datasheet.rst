@@ -30,11 +30,15 @@ phase margin would fall to about 46 deg with the fast passives.
 
 At GAIN 11 each output must also drive about 0.7 mA peak into its 320 Ohm
 network at the two-tone test's peaks, against the second stage's 1 mA of bias,
-so M6's current and gm swing by a factor of about 2.7 over the test. IM3 at
-GAIN 11 then reads -58.3 dBc at ff_hot against the project's -60 dBc row.
-This row is open (the open list ``signoff/pending``). A switched boost of
-the output stage's bias was drawn and met it, but was withdrawn because the
-wake bench could not finish with it (design failure notes).
+so M6's current and gm swing by a factor of about 2.7 over the test, and IM3
+at GAIN 11 came to -58.3 dBc at ff_hot. A PMOS current source on each output,
+30 of the 97 fingers of the second stage's M7, is switched on with step3 and
+adds about 0.34 mA a side (at tt). Its gate is joined to pbias by a
+transmission gate at GAIN 11 and held at VDD below, so no node of the boost
+floats at any step or in power-down. IM3 at GAIN 11 is then -67.8 dBc at
+ff_hot, and the supply current at GAIN 11 is 3.12 mA at tt (im3 and ac benches
+on commit ded6741). The active-current limit of the specification is judged at
+GAIN 00, and the boost's size keeps GAIN 11 under it as well.
 
 Two PMOS clamps run from the input pair's tail to both first-stage outputs,
 with their gates on the PMOS bias line. They are off in normal operation and

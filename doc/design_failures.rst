@@ -501,3 +501,80 @@ judged again, and IM3 at GAIN 11 at ff_hot (-58.3 dBc) stands open with this
 as its first attempt. The next attempt is a boost switched at its gate, which
 leaves no floating node, with its charge on pbias at the step change to be
 checked in the gain-change bench.
+
+Output-stage boost switched at its gate
+---------------------------------------
+The second attempt at IM3 at GAIN 11 (commit ded6741) keeps the boost's
+devices on VDD and switches their gate instead. Both PMOS sources share one
+gate node, which a transmission gate joins to pbias when step3 is high and a
+2 um PMOS pulls to VDD when step3 is low. The inverse of step3 comes from an
+sg13_lv inverter in the leaf. Every node is then driven in every state, and at
+GAIN 00 to 10 pbias sees only the switch's off capacitance. The shared gate
+also keeps the switch's noise and charge in the common mode.
+
+Without the switch's drop at the source, 49 fingers carried 0.55 mA a side at
+tt, and the ac bench's supply current at GAIN 11 rose to 3.55 mA against
+2.45 mA at GAIN 00. That is over the specification's 3.2 mA for the active
+supply, which the locked row judges at GAIN 00 only. Scratch runs of the ac
+and im3 benches at GAIN 11, on the circuit of commit ded6741 with only the
+boost's finger count changed, gave:
+
+=======  ============  ============  ============  ==================
+fingers  supply, tt    IM3, ff_hot   IM3, ss_cold  IM3, ff, 1.08 V,
+         (mA)          (dBc)         (dBc)         85 C, bcs (dBc)
+=======  ============  ============  ============  ==================
+28       3.08          -67.2         -71.7         -65.1
+30       3.12          -67.8         -71.8         -65.6
+33       3.19          -68.5         -71.9         -66.4
+38       3.30          -69.8         -72.0         -67.5
+49       3.55          -72.4         -72.2         -69.9
+=======  ============  ============  ============  ==================
+
+We kept 30 fingers, which leaves the supply 76 uA under the specification's
+limit at GAIN 11 and IM3 at least 5.6 dB under the row. The im3 bench on
+commit ded6741 gives at GAIN 11:
+
+==========================  =======  =======  =======  =======  ==================
+figure                      tt       ss_cold  ss_hot   ff_hot   ff, 1.08 V, 85 C,
+                                                                bcs
+==========================  =======  =======  =======  =======  ==================
+IM3 (dBc)                   -82.84   -71.76   -77.41   -67.75   -65.59
+CM sensing ratio at swing   0.835    0.862    0.828    0.540    0.488
+==========================  =======  =======  =======  =======  ==================
+
+GAIN 01 and 10 read the same as without the boost at the four corners. At
+GAIN 11 the ac bench puts the step 0.17 dB from 6.02 dB a step at ff_hot and
+0.32 dB at ss_cold, with Zin 22.9 and 24.8 Ohm, and the noise bench reads
+20.80 pA/rtHz at tt (20.79 without the boost). The model bench at ff_hot
+follows the transistors within 0.82 dB at GAIN 11 (-68.58 against
+-67.75 dBc), with its own tables at the moved operating point.
+
+The loop bench reads the CM margin at GAIN 00 at 59.53 deg at tt and 58.62 deg
+at ff_hot, 0.07 and 0.06 deg under the circuit without the boost, with the
+same CM step overshoot (9.9 and 14.8%). At GAIN 11 the higher gm6 raises the
+DM margin from 55.61 to 57.94 deg at tt and from 53.26 to 55.25 deg at ff_hot,
+and the CM margin from 59.00 to 60.27 deg and from 57.59 to 58.27 deg.
+
+At the change from GAIN 00 to 11 the boost's gate charge is taken from pbias,
+which jumps and recovers through the bias bank's diode. The gain-change bench
+still settles in 89.1 ns at ff_hot and 127.2 ns at ss_cold, set by the change
+back to 00 as before. The change to 11 now settles in 38.4 and 54.4 ns
+(22.1 and 26.7 ns without the boost), and the output common mode moves by up
+to 79 and 63 mV (25 and 6 mV). A copy of the bench's deck that also saved
+pbias and the boost's gate showed pbias 51 mV high 4 ns after the change at
+ff_hot and 41 mV high 10 ns after it at ss_cold, back within 1 mV after 61 and
+80 ns. The gate reached pbias within 1 mV after 61 and 176 ns, since the
+transmission gate has little overdrive at ss_cold. At the change back to 00
+pbias moved by less than 2 mV.
+
+The wake bench, at GAIN 00 with the boost off, ran through at tt on commit
+ded6741 with 383.7 and 435.8 s of ngspice analysis time for its two starts,
+against 388.4 and 416.3 s for the same bench on the circuit without the boost
+(commit 224990d), run at the same time on the same machine. Its figures at tt
+did not move, apart from the power-down current (0.035 against 0.033 uA). At
+ff_hot, where the locked row judges the power-down current, it read 1.58 uA
+against 1.43 uA in the last sign-off run without the boost, and its starts
+took 440.3 and 443.9 s. In power-down pbias and the boost's gate both sit at
+VDD, so each boost device leaks like 30 more fingers of M7 into an output that
+sits near VSS. A scratch op of the core in power-down at ff_hot put the
+boost's share at 0.15 uA.

@@ -63,9 +63,14 @@ node vz gives.
 Gain steps
 ----------
 The OTA, the mixer and the nonlinear parts of the output stage, first stage
-and CMFB are the same at every step, since the switches sit at the virtual
-ground and leave the operating point where it is (the bench stops if a step
-moves any common mode by more than 1 mV). They are fitted once, at GAIN 00.
+and CMFB are the same at GAIN 00, 01 and 10, since the switches sit at the
+virtual ground and leave the operating point where it is. They are fitted
+once, at GAIN 00. At GAIN 11 the output-stage boost adds about 0.34 mA to
+each output (at tt) and moves the output common mode by a few mV, so the
+bench sweeps the output-stage and CMFB tables and the stage-1 charge again
+there, with the boost on in those decks, and moves gm6 and G2 of the GAIN 00
+OTA with the output stage's slopes. A step counts as moved when any common
+mode of its operating point differs from GAIN 00 by more than 1 mV.
 Each step then brings its own:
 
 - Feedback network. Rf and Cf come from a lone fb_net with its step lines
@@ -314,9 +319,11 @@ CPU time of the bench (s)                164      320      155      154
 The specification's row holds the model's IM3 within 3 dB of the transistors'
 at GAIN 00 at every corner, and its dynamic-range row (stretch) GAIN 00 at the
 typical corner at 64 dB or more. The bench also prints the figures that two
-draft rows hold to 3 dB: ``im3_error_steps_db`` and ``dr_im3_error_db``. Note
-that the transistors read -58.3 dBc at ff_hot, GAIN 11, which misses the
-architecture's -60 dBc at every step.
+draft rows hold to 3 dB: ``im3_error_steps_db`` and ``dr_im3_error_db``. The
+table's circuit had no output-stage boost, and its transistors read -58.3 dBc
+at ff_hot, GAIN 11. With the boost (the bench at ff_hot on commit ded6741)
+they read -67.75 dBc there and the model -68.58 dBc, and the largest
+difference over GAIN 01 to 11 is 1.76 dB (at GAIN 01, unchanged).
 
 About two-thirds of the CPU time goes to the transistor two-tones (one a step
 and the check at the -60 dBc level, 17 to 28 s each at tt and up to 58 s at

@@ -377,6 +377,9 @@ The load is on the port itself, so repair cannot split it. The loads are now
 the figures at the ff corner, the largest (0.42, 0.81 and 2.09 pF in an
 ngspice AC run of both networks with the line high), plus a tenth: 0.5, 0.9 and
 2.3 pF. The flow then has no violation and 0.096 pF of capacitance slack.
+The output-stage boost adds its switches and inverter (35 fF at ff) to step3,
+so that load is now 2.35 pF, and the flow run with it has no violation and
+0.047 pF of capacitance slack on the same buffer.
 
 GAIN changed on a clock edge by the sequencer bench
 ---------------------------------------------------

@@ -11,11 +11,12 @@ set_load 0.01 [all_outputs]
 # Each drives the gates of its GAIN switches in both feedback networks. They are static between
 # GAIN changes and READY waits READY_DELAY clocks after they move, so they get a load and no
 # output delay. The loads are the switch gates and wires of both fb_net instances with the line
-# high at the ff corner, the largest (0.42, 0.81 and 2.09 pF in an ngspice AC run), with a tenth
-# added. The step3 load is close to the 2.4 pF that the largest buffer the flow places may drive.
+# high at the ff corner, the largest (0.42, 0.81 and 2.09 pF in an ngspice AC run), and on step3
+# also the output-stage boost's switches and inverter (35 fF), with a tenth added. The step3 load
+# is close to the 2.4 pF that the largest buffer the flow places may drive.
 set_load 0.5 [get_ports step1]
 set_load 0.9 [get_ports step2]
-set_load 2.3 [get_ports step3]
+set_load 2.35 [get_ports step3]
 
 # Synchronous outputs
 # READY is sampled by the user's logic on clk, and PRESET and HOLD drive the core's switches in

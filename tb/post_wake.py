@@ -1,4 +1,4 @@
-"""Wake-up figures from the wake bench's two starts."""
+"""Wake-up figures from one start of the wake bench."""
 
 import os
 import sys
@@ -6,15 +6,15 @@ import sys
 sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
 
-# The deck's timeline
+# the deck's timeline
 RELEASE = 300e-9
 TONE_START = 1.4e-6
 TONE_STOP = 2.4e-6
+IDLE_WINDOW = 200e-9
 INPUT_DC = 40e-6
 TONE = 20e-6
-NOMINAL_KOHM = 5.0
 
-COLUMNS = ("out_diff", "out_cm", "ready", "hold", "supply", "pbias_vsg", "nbias", "vcm")
+COLUMNS = ("out_diff", "out_cm", "ready", "hold", "supply", "pbias_vsg", "nbias", "vcm", "force")
 BIAS_LINES = ("pbias_vsg", "nbias", "vcm")
 
 
@@ -22,6 +22,18 @@ def load(path):
     data = measure.read_columns(path, 2 * len(COLUMNS))
     time = data[0]
     return time, {name: data[2 * k + 1] for k, name in enumerate(COLUMNS)}
+
+
+def from_rails(time, wave):
+    """True where the forcing switches held the outputs and inputs at VDD until the release."""
+    level = wave["force"][time < RELEASE]
+    if not level.size:
+        raise measure.MeasureError("no samples before the release")
+    if level.min() > 0.99 and level.max() < 1.01:
+        return True
+    if level.min() > -0.01 and level.max() < 0.01:
+        return False
+    raise measure.MeasureError(f"forcing control between {level.min():.3g} and {level.max():.3g} before the release, neither 0 nor 1")
 
 
 def start_figures(time, wave, vdd, reference):
@@ -40,9 +52,20 @@ def start_figures(time, wave, vdd, reference):
     return figures
 
 
-def worst_transimpedance(values):
-    """The value farthest from nominal."""
-    return max(values, key=lambda value: abs(value - NOMINAL_KOHM))
+def report(time, wave, vdd, reference):
+    """Printed figures by name, in the rows' units. Supply currents only for the start from power-down."""
+    figures = start_figures(time, wave, vdd, reference)
+    printed = {"reference_kohm": abs(reference) / INPUT_DC / 1e3}
+    printed |= {f"{key}_ns": figures[key] * 1e9 for key in ("hold_end", *(f"{line}_settle" for line in BIAS_LINES))}
+    if not from_rails(time, wave):
+        printed["idd_pd_ua"] = measure.mean(time, wave["supply"], RELEASE - IDLE_WINDOW, RELEASE) * 1e6
+        printed["idd_active_ma"] = measure.mean(time, wave["supply"], TONE_START, TONE_STOP) * 1e3
+    printed["bias_ns"] = figures["bias"] * 1e9
+    printed["settle_ns"] = figures["settle"] * 1e9
+    printed["ready_ns"] = figures["ready"] * 1e9
+    printed["ready_margin_ns"] = (figures["ready"] - figures["settle"]) * 1e9
+    printed["zt_kohm"] = figures["zt"]
+    return printed
 
 
 def main():
@@ -50,27 +73,14 @@ def main():
     if "SIGNOFF_VDD" not in os.environ:
         raise SystemExit("post_wake: SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    reference = measure.read_columns(os.path.join(folder, "wake_reference.txt"), 2, least=1)[1][0]
-    print(f"reference_kohm = {abs(reference) / INPUT_DC / 1e3:.4g}")
-
-    time, first = load(os.path.join(folder, "wake_first.txt"))
-    starts = [start_figures(time, first, vdd, reference)]
-    idd_pd = measure.mean(time, first["supply"], RELEASE - 200e-9, RELEASE)
-    idd_active = measure.mean(time, first["supply"], TONE_START, TONE_STOP)
-    time, second = load(os.path.join(folder, "wake_second.txt"))
-    starts.append(start_figures(time, second, vdd, reference))
-
-    for name, figures in zip(("first", "second"), starts):
-        for key, value in figures.items():
-            scale = 1 if key == "zt" else 1e9
-            print(f"{name}_{key} = {value * scale:.5g}")
-    print(f"idd_pd_ua = {idd_pd * 1e6:.4g}")
-    print(f"idd_active_ma = {idd_active * 1e3:.4g}")
-    print(f"bias_ns = {max(f['bias'] for f in starts) * 1e9:.4g}")
-    print(f"settle_ns = {max(f['settle'] for f in starts) * 1e9:.4g}")
-    print(f"ready_ns = {max(f['ready'] for f in starts) * 1e9:.4g}")
-    print(f"ready_margin_ns = {min(f['ready'] - f['settle'] for f in starts) * 1e9:.4g}")
-    print(f"zt_kohm = {worst_transimpedance([f['zt'] for f in starts]):.4g}")
+    try:
+        reference = measure.read_columns(os.path.join(folder, "wake_reference.txt"), 2, least=1)[1][0]
+        time, wave = load(os.path.join(folder, "wake_start.txt"))
+        printed = report(time, wave, vdd, reference)
+    except measure.MeasureError as error:
+        raise SystemExit(f"post_wake: {error}") from None
+    for name, value in printed.items():
+        print(f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":

@@ -2,8 +2,9 @@ ALMA-TIA wake bench: whole macro with its sequencer, from power-down to a tone a
 .include ../netlist/alma_tia.spice
 .include ../build/netlist/seq.spice
 
-* Timeline (both starts): PD high from the operating point to release,
-* 40 uA DC in throughout, one 1 MHz period of tone starting 1.1 us after release.
+* Timeline: PD high from the operating point to release, 40 uA DC in throughout,
+* one 1 MHz period of tone starting 1.1 us after release. Each start is its own run,
+* from power-down (force=0) or with the outputs and inputs at VDD (force=1).
 .param release=300n tone_start=1.4u tone_stop=2.4u force=0 reference=1 dut=0
 
 * The macro and its drivers join once the reference is solved.
@@ -30,7 +31,7 @@ creadyload ready vss 5f
 idc mixn mixp dc 40u
 itone mixn mixp sin(0 20u 1meg {tone_start})
 
-* Second start: OUTP, OUTN, INP and INN held at VDD until the release.
+* start from the rails: OUTP, OUTN, INP and INN held at VDD until the release
 vforce force_control 0 pwl(0 {force} {release} {force} {release+100p} 0)
 sforceop outp vdd force_control 0 forcing
 sforceon outn vdd force_control 0 forcing
@@ -76,31 +77,19 @@ op
 let reference_v = v(outp_ref)-v(outn_ref)
 echo "reference_v = $&reference_v"
 wrdata wake_reference.txt reference_v
+rusage time
 
 alterparam reference = 0
 alterparam dut = 1
-rusage time
 reset
 save v(outp) v(outn) v(ready) i(vmacro) i(vibias) v(vdd_macro) v(xdut.hold)
-save v(xdut.xcore.pbias) v(xdut.xcore.nbias) v(xdut.xcore.vcm)
+save v(xdut.xcore.pbias) v(xdut.xcore.nbias) v(xdut.xcore.vcm) v(force_control)
 tran 0.2n 2.4u 0 1n
 let out_diff = v(outp)-v(outn)
 let out_cm = (v(outp)+v(outn))/2
 let supply = i(vmacro)+i(vibias)
 let pbias_vsg = v(vdd_macro)-v(xdut.xcore.pbias)
-wrdata wake_first.txt out_diff out_cm v(ready) v(xdut.hold) supply pbias_vsg v(xdut.xcore.nbias) v(xdut.xcore.vcm)
-
-alterparam force = 1
-rusage time
-reset
-save v(outp) v(outn) v(ready) i(vmacro) i(vibias) v(vdd_macro) v(xdut.hold)
-save v(xdut.xcore.pbias) v(xdut.xcore.nbias) v(xdut.xcore.vcm)
-tran 0.2n 2.4u 0 1n
-let out_diff = v(outp)-v(outn)
-let out_cm = (v(outp)+v(outn))/2
-let supply = i(vmacro)+i(vibias)
-let pbias_vsg = v(vdd_macro)-v(xdut.xcore.pbias)
-wrdata wake_second.txt out_diff out_cm v(ready) v(xdut.hold) supply pbias_vsg v(xdut.xcore.nbias) v(xdut.xcore.vcm)
+wrdata wake_start.txt out_diff out_cm v(ready) v(xdut.hold) supply pbias_vsg v(xdut.xcore.nbias) v(xdut.xcore.vcm) v(force_control)
 rusage time
 .endc
 .end

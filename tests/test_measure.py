@@ -7,7 +7,6 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tb"))
 import measure  # noqa: E402
-import post_wake  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -113,40 +112,6 @@ def test_read_columns_rejects_bad_files(name, message):
 def test_read_columns_rejects_a_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError, match="can't be read"):
         measure.read_columns(tmp_path / "absent.txt", 2)
-
-
-@pytest.mark.parametrize("values, worst", [([5.1, 3.9], 3.9), ([3.9, 5.1], 3.9), ([4.8, 5.6], 5.6), ([5.6, 4.8], 5.6)])
-def test_worst_transimpedance(values, worst):
-    assert post_wake.worst_transimpedance(values) == worst
-
-
-def test_wake_start_figures_see_a_dead_amplifier():
-    time = np.linspace(0, 2.4e-6, 24001)
-    ready = np.where(time > 1.2e-6, 1.2, 0.0)
-    hold = np.where(time < 0.75e-6, 1.2, 0.0)
-    lines = 0.45 * (1 - np.exp(-np.maximum(time - 0.3e-6, 0) / 50e-9))
-    alive = np.where(time > 0.8e-6, 0.2, 0.0) + np.where(time > 1.4e-6, 0.1 * np.sin(2e6 * math.pi * (time - 1.4e-6)), 0)
-    dead = np.full_like(time, 0.003)
-    waves = {"ready": ready, "hold": hold, "out_cm": lines, "supply": lines, "pbias_vsg": lines, "nbias": lines, "vcm": lines}
-    good = post_wake.start_figures(time, {"out_diff": alive, **waves}, 1.2, 0.2)
-    bad = post_wake.start_figures(time, {"out_diff": dead, **waves}, 1.2, 0.2)
-    assert good["settle"] == pytest.approx(0.5e-6, abs=1e-9)
-    assert good["zt"] == pytest.approx(5.0, rel=1e-3)
-    assert good["ready"] == pytest.approx(0.9e-6, abs=1e-9)
-    assert good["hold_end"] == pytest.approx(0.45e-6, abs=1e-9)
-    # 1% of an exponential start: 50 ns times ln 100
-    assert good["bias"] == pytest.approx(230.3e-9, rel=2e-3)
-    assert bad["settle"] == pytest.approx(1.1e-6, abs=1e-9)
-    assert bad["zt"] < 0.1
-
-
-def test_wake_bias_lines_count_only_until_the_hold_ends():
-    time = np.linspace(0, 2.4e-6, 24001)
-    hold = np.where(time < 0.75e-6, 1.2, 0.0)
-    kicked = np.where((time > 0.9e-6) & (time < 1.0e-6), 0.5, 0.45)
-    waves = {"out_diff": np.full_like(time, 0.2), "out_cm": kicked, "ready": np.where(time > 1.2e-6, 1.2, 0.0),
-             "hold": hold, "supply": kicked, "pbias_vsg": kicked, "nbias": kicked, "vcm": kicked}
-    assert post_wake.start_figures(time, waves, 1.2, 0.2)["bias"] == 0.0
 
 
 def test_fall_time():

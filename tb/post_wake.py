@@ -7,10 +7,10 @@ sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
 
 # the deck's timeline
-RELEASE = 300e-9
-TONE_START = 1.4e-6
-TONE_STOP = 2.4e-6
-IDLE_WINDOW = 200e-9
+RELEASE = 100e-9
+TONE_START = 925e-9
+TONE_STOP = 1.925e-6
+IDLE_WINDOW = 50e-9
 INPUT_DC = 40e-6
 TONE = 20e-6
 

@@ -2,10 +2,11 @@ ALMA-TIA wake bench: whole macro with its sequencer, from power-down to a tone a
 .include ../netlist/alma_tia.spice
 .include ../build/netlist/seq.spice
 
-* Timeline: PD high from the operating point to release, 40 uA DC in throughout,
-* one 1 MHz period of tone starting 1.1 us after release. Each start is its own run,
-* from power-down (force=0) or with the outputs and inputs at VDD (force=1).
-.param release=300n tone_start=1.4u tone_stop=2.4u force=0 reference=1 dut=0
+* Timeline: PD high from the operating point to release, 0.5 ns after a clock edge,
+* 40 uA DC in throughout, READY 800 ns after release, and one 1 MHz period of tone
+* from the clock edge after READY, when the gated clock has stopped. Each start is
+* its own run, from power-down (force=0) or with the outputs and inputs at VDD (force=1).
+.param release=100n tone_start=925n tone_stop=1.925u force=0 reference=1 dut=0
 
 * The macro and its drivers join once the reference is solved.
 .if (dut == 1)
@@ -68,7 +69,10 @@ xstep3r step3_ref vdd_ref vdd_ref vss sg13g2_inv_1
 * 1 TOhm from every node to ground. At ss_cold the inner node of the clock gate's NAND3
 * stack, left floating with every input low in power-down, is pumped to -0.26 V by the
 * clock and the step fell to 2 ps from 76 ns on; the shunts draw about 1 nA in all.
-.options method=gear reltol=1e-4 rshunt=1e12
+* chgtol is ten times the default. With the default floor on the charge error, the
+* sequencer's cell nodes (a few fC each) set steps of a few ps at every clock edge.
+* States above 0.1 pC, the analog nodes among them, are still held to reltol.
+.options method=gear reltol=1e-4 chgtol=1e-13 rshunt=1e12
 
 .control
 set num_threads=1
@@ -84,12 +88,12 @@ alterparam dut = 1
 reset
 save v(outp) v(outn) v(ready) i(vmacro) i(vibias) v(vdd_macro) v(xdut.hold)
 save v(xdut.xcore.pbias) v(xdut.xcore.nbias) v(xdut.xcore.vcm) v(force_control)
-tran 0.2n 2.4u 0 1n
+tran 0.2n 1.925u 0 1n
 let out_diff = v(outp)-v(outn)
 let out_cm = (v(outp)+v(outn))/2
 let supply = i(vmacro)+i(vibias)
 let pbias_vsg = v(vdd_macro)-v(xdut.xcore.pbias)
 wrdata wake_start.txt out_diff out_cm v(ready) v(xdut.hold) supply pbias_vsg v(xdut.xcore.nbias) v(xdut.xcore.vcm) v(force_control)
-rusage time
+rusage time accept rejected traniter
 .endc
 .end

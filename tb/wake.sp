@@ -69,10 +69,12 @@ xstep3r step3_ref vdd_ref vdd_ref vss sg13g2_inv_1
 * 1 TOhm from every node to ground. At ss_cold the inner node of the clock gate's NAND3
 * stack, left floating with every input low in power-down, is pumped to -0.26 V by the
 * clock and the step fell to 2 ps from 76 ns on; the shunts draw about 1 nA in all.
-* chgtol is ten times the default. With the default floor on the charge error, the
+* chgtol is 30 times the default. With the default floor on the charge error, the
 * sequencer's cell nodes (a few fC each) set steps of a few ps at every clock edge.
-* States above 0.1 pC, the analog nodes among them, are still held to reltol.
-.options method=gear reltol=1e-4 chgtol=1e-13 rshunt=1e12
+* States above 0.3 pC, the analog nodes among them, are still held to reltol. At 1e-13
+* the start from the rails at tt stalled for 10 ns of power-down in steps of 17 ps, each
+* third step refused, and took 376 s against about 200 s for the other starts.
+.options method=gear reltol=1e-4 chgtol=3e-13 rshunt=1e12
 
 .control
 set num_threads=1

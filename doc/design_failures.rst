@@ -501,3 +501,202 @@ judged again, and IM3 at GAIN 11 at ff_hot (-58.3 dBc) stands open with this
 as its first attempt. The next attempt is a boost switched at its gate, which
 leaves no floating node, with its charge on pbias at the step change to be
 checked in the gain-change bench.
+
+Wake bench time spent at the clock edges
+----------------------------------------
+The wake bench ran both starts in one ngspice run, 862 CPU s at ss_cold with
+``signoff sim`` on commit 224990d (930 s in CI), and the spec stage waited on
+that one run. We stopped each transient of the same deck at the release, at
+READY and at the tone, and read ngspice's rusage at every stop. The stops move
+the steps slightly, and the shared machine's load moves the CPU seconds by up
+to 15%. The start from power-down:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the start
+     - tt, CPU s
+     - tt, steps
+     - ss_cold, CPU s
+     - ss_cold, steps
+   * - operating points, reference core and power-down
+     - 4.9
+     -
+     - 6.7
+     -
+   * - power-down, 300 ns
+     - 31
+     - 844
+     - 53
+     - 901
+   * - release to READY, 800 ns
+     - 238
+     - 5347
+     - 260
+     - 5665
+   * - READY to the tone, 300 ns
+     - 30
+     - 971
+     - 28
+     - 969
+   * - tone, 1 us
+     - 91
+     - 3129
+     - 106
+     - 3165
+
+Most steps fall in the first nanosecond after a clock edge. A clock period
+took about 170 steps while the sequencer counts and 80 after READY, where only
+the macro's clock input follows the bench's clock, and before READY a third of
+the steps were under 10 ps. The nodes of the kit's cells hold a few fC, less than
+ngspice's floor for the charge error (chgtol, 1e-14 C), and that floor with
+reltol=1e-4 set the step at every edge. The 1 ns maximum step binds only
+between the edges. The power-down segment and the 300 ns between READY and the
+tone measured nothing that needed them. The idle current is flat from the
+second clock on (at ff_hot every window from 50 ns on reads within 0.001 uA),
+and with the tone from 810 ns after release on, settling and the bias lines
+read the same and the active current within 0.001 mA.
+
+Each start is now its own run, from power-down or, with the deck's parameter
+``force`` at 1, from the rails, so the two run side by side. PD is released at
+100 ns and the idle current is taken over the last two clocks before it. The
+tone starts 825 ns after release, one clock after READY, when the gated clock
+has stopped. chgtol is 3e-13 C, which leaves states above 0.3 pC, the analog
+nodes among them, held to reltol. Two other settings failed at tt. A 5 ns
+maximum step (with chgtol 1e-13) stopped the start from power-down with
+"timestep too small" on the hold node, 600 ns after release. chgtol 1e-13
+alone stalled the start from the rails in power-down, where for 10 ns the step
+stayed between 7 and 30 ps and every third step was refused. That run took
+41,153 Newton iterations against 20,000 to 23,000 for the other starts with
+that setting, and 376 s. The bench's clock keeps running after READY, as it
+does in use, so the tone still takes about 50 steps a clock period.
+
+CPU seconds of each start's transient, before in one run on commit 224990d and
+after on commit 5b41d9c, with the accepted steps. Each run now also solves its
+own reference core (0.2 s, 2.5 s at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start
+     - CPU s before
+     - CPU s after
+     - steps before
+     - steps after
+   * - tt
+     - power-down
+     - 361
+     - 137
+     - 10289
+     - 4224
+   * - tt
+     - rails
+     - 391
+     - 146
+     - 10303
+     - 4237
+   * - ss_cold
+     - power-down
+     - 423
+     - 167
+     - 10698
+     - 4126
+   * - ss_cold
+     - rails
+     - 438
+     - 161
+     - 10762
+     - 4129
+   * - ss_hot
+     - power-down
+     - 363
+     - 139
+     - 10220
+     - 4079
+   * - ss_hot
+     - rails
+     - 393
+     - 152
+     - 10244
+     - 4096
+   * - ff_hot
+     - power-down
+     - 401
+     - 148
+     - 10499
+     - 4213
+   * - ff_hot
+     - rails
+     - 429
+     - 141
+     - 10513
+     - 4231
+
+The longest wake run went from 862 s to 170 s (ss_cold, from power-down). The
+figures of the same runs, before / after, moved by at most about a quarter of
+1% of their limits (the power-down current at ss_cold and ss_hot, 0.005 uA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, start
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - release to output within 1% (ns), power-down
+     - 497.8 / 497.8
+     - 500.0 / 500.0
+     - 524.1 / 524.0
+     - 500.6 / 500.5
+   * - release to output within 1% (ns), rails
+     - 497.8 / 497.8
+     - 500.1 / 500.2
+     - 524.1 / 524.0
+     - 500.6 / 500.9
+   * - release to READY (ns), either start
+     - 800.2 / 800.2
+     - 800.5 / 800.6
+     - 800.5 / 800.5
+     - 800.0 / 800.0
+   * - READY after settling (ns), power-down
+     - 302.4 / 302.4
+     - 300.5 / 300.6
+     - 276.4 / 276.5
+     - 299.3 / 299.5
+   * - READY after settling (ns), rails
+     - 302.4 / 302.4
+     - 300.4 / 300.4
+     - 276.4 / 276.5
+     - 299.3 / 299.1
+   * - bias lines within 1% (ns), power-down
+     - 284.3 / 284.8
+     - 266.2 / 265.8
+     - 298.5 / 298.9
+     - 306.6 / 306.7
+   * - bias lines within 1% (ns), rails
+     - 291.6 / 291.8
+     - 270.2 / 270.8
+     - 303.6 / 303.9
+     - 314.5 / 314.0
+   * - transimpedance (kOhm), power-down
+     - 5.0066 / 5.0065
+     - 5.4387 / 5.4387
+     - 5.4995 / 5.4995
+     - 4.5306 / 4.5306
+   * - transimpedance (kOhm), rails
+     - 5.0065 / 5.0065
+     - 5.4387 / 5.4387
+     - 5.4994 / 5.4993
+     - 4.5306 / 4.5306
+   * - active supply current (mA)
+     - 2.437 / 2.4366
+     - 2.126 / 2.1261
+     - 2.239 / 2.2394
+     - 2.662 / 2.6618
+   * - power-down current (uA)
+     - 0.0326 / 0.0357
+     - 0.0018 / 0.0070
+     - 0.0653 / 0.0706
+     - 1.430 / 1.4265

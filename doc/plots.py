@@ -66,13 +66,13 @@ def gain_change_plot():
 
 
 def wake_plot():
-    time, wave = post_wake.load(RUNS / "wake/tt/wake_first.txt")
+    time, wave = post_wake.load(RUNS / "wake/tt/wake_start.txt")
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(time * 1e9, wave["out_diff"], label="OUTP - OUTN")
     axis.plot(time * 1e9, wave["out_cm"], label="output common mode")
     axis.plot(time * 1e9, wave["ready"] / 4, label="READY / 4")
     axis.axvline(post_wake.RELEASE * 1e9, color="grey", linewidth=0.5)
-    axis.set_xlabel("time (ns), PD falls at 300 ns")
+    axis.set_xlabel(f"time (ns), PD falls at {post_wake.RELEASE * 1e9:.0f} ns")
     axis.set_ylabel("V")
     axis.set_title("Wake-up with 40 uA in, then a 20 uA tone, tt")
     axis.grid(True, linewidth=0.3)

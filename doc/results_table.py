@@ -16,7 +16,7 @@ LABELS = {
     "im3": "IM3, tones at 1.0 and 1.2 MHz, 200 mV each",
     "input_impedance": "input impedance at 5 MHz",
     "noise": "input-referred noise at 1 MHz (.noise estimate)",
-    "wake_settle": "release to output within 1%, worse start",
+    "wake_settle": "release to output within 1%",
     "wake_ready": "release to READY, worst PD phase",
     "supply_active": "active supply current",
     "supply_powerdown": "power-down current, clock running",
@@ -52,6 +52,11 @@ LABELS = {
     "gain_change_settle": "GAIN change 00 to 11 and back to output within 1%",
     "model_im3_steps": "model IM3 against transistors, GAIN 01 to 11",
     "model_im3_at_dynamic_range": "model IM3 against transistors at its -60 dBc level",
+    "rails_start_settle": "start from the rails: release to output within 1%",
+    "rails_start_ready": "start from the rails: release to READY",
+    "rails_start_ready_after_settle": "start from the rails: READY after settling",
+    "rails_start_bias": "start from the rails: every bias line within 1%",
+    "rails_start_function": "start from the rails: transimpedance after wake-up",
 }
 
 # the step table: figure, bench, unit, and the corners it is run at

@@ -71,6 +71,7 @@ N 3200 -80 3200 0 {lab=#net8}
 N 3200 0 3500 0 {lab=#net8}
 N 3500 0 3800 0 {lab=#net8}
 N 3800 0 4100 0 {lab=#net8}
+N 4100 0 4300 0 {lab=#net8}
 N 3200 60 3200 200 {lab=a}
 N 3500 60 3500 200 {lab=a}
 N 3800 60 3800 200 {lab=a}
@@ -93,6 +94,7 @@ N 3800 200 4100 200 {lab=a}
 N 4100 200 4300 200 {lab=a}
 N 4300 200 4500 200 {lab=a}
 N 4300 200 4300 240 {lab=a}
+N 4300 60 4300 200 {lab=a}
 N 4300 300 4300 400 {lab=vss}
 N -400 400 -200 400 {lab=vss}
 N -200 400 4300 400 {lab=vss}
@@ -194,3 +196,8 @@ T {as C7} 4115 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4300 270 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
 T {output end of
 the feedback wire} 4315 315 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 4300 30 2 1 {name=R9 w=0.5e-6 l=338e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1M keeps the step-11 Cf plate at the output's
+DC level while M8 is off. Leakage alone left
+the operating point unsolved at ss_cold.
+Costs 0.003 dB at GAIN 11} 4315 75 0 0 0.2 0.2 {}

@@ -83,3 +83,11 @@ def test_a_gate_on_the_wrong_line_is_seen(leaf):
     line = next(line for line in text.splitlines() if line.startswith("XM") and " step3 b " in line)
     _, devices = read_leaf(text.replace(line, line.replace(" step3 b ", " step2 b ")))
     assert Counter(switched_units(devices)) != UNITS_PER_LINE
+
+
+def test_switched_cf_plate_has_a_dc_path(leaf):
+    plates = {device["nodes"][0] for device in by_model(leaf[1], "cap_cmim") if device["nodes"][0] != "b"}
+    assert len(plates) == 1
+    plate = plates.pop()
+    keepers = [device for device in leaf[1] if device["model"].startswith("r") and set(device["nodes"][:2]) == {plate, "a"}]
+    assert len(keepers) == 1

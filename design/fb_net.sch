@@ -200,4 +200,4 @@ C {sg13g2_pr/rhigh.sym} 4300 30 2 1 {name=R9 w=0.5e-6 l=338e-6 model=rhigh body=
 T {1M keeps the step-11 Cf plate at the output's
 DC level while M8 is off. Leakage alone left
 the operating point unsolved at ss_cold.
-Costs 0.003 dB at GAIN 11} 4315 75 0 0 0.2 0.2 {}
+Costs 0.002 to 0.004 dB at GAIN 11} 4315 75 0 0 0.2 0.2 {}

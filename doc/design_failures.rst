@@ -501,3 +501,66 @@ judged again, and IM3 at GAIN 11 at ff_hot (-58.3 dBc) stands open with this
 as its first attempt. The next attempt is a boost switched at its gate, which
 leaves no floating node, with its charge on pbias at the step change to be
 checked in the gain-change bench.
+
+Step-11 Cf plate held only by leakage
+-------------------------------------
+At ss_cold the im3, loop, recover and gain_change benches found no direct
+operating point at GAIN 00 to 10. Newton's iteration from the nodesets failed,
+then gmin and source stepping, and ngspice took the end of its transient ramp
+instead, which signoff notes as the transient fallback. The offset bench met
+the same in 3 of its 90 samples there. The fallback landed on the intended
+point (output common mode 0.4225 V), but from a transient the benches could
+not have told it from the latched one.
+
+We ran the im3 deck's first operating point by hand with the stepping and the
+fallback switched off (``optran 1 0 0 0 10u 0``), so that ngspice prints its
+last iteration. The only nodes that had not converged were the step-11 Cf
+plate of each network (the drain of M8 and the four capacitors on it), which
+moved between 0.0911 and 0.0917 V from one iteration to the next. With M8 off,
+that plate is held only by the switch's subthreshold current and its drain
+junction, so its row is nearly singular and the update never meets the
+reltol of 1e-4 that these benches set. The same operating point converges
+at once with the default reltol, which is why the ac and noise benches got
+through. A nodeset on the plate did not help, because ngspice releases
+nodesets after the first iterations. At GAIN 11 the switch is on and the
+plate sits at the input.
+
+R9, a 1 MOhm rhigh (0.5/338 um), now runs from the plate to the output end of
+the network. With M8 off it holds the plate at the output's DC level, where
+leakage used to leave it anywhere from 0.09 V (ss_cold) to 0.32 V (ff_hot).
+The signal does not see it, since it is in parallel with the 8 pF (20 kOhm
+at 1 MHz) and the plate's only other load is the off switch. At GAIN 11 it
+lies across the 320 Ohm network. We chose rhigh because in rppd the same
+value would be about 1.8 mm long. Every operating point of these benches now
+converges in Newton's first attempt, with no gmin stepping.
+
+The table compares the same runs on commit c9b3440 and on 224990d, which has
+the circuit without R9 (``signoff sim``, one bench at a time, every bench at
+tt, ss_cold, ss_hot and ff_hot and at GAIN 00 to 11, and the wake bench at
+ss_cold only). Before and after count the operating points at ss_cold that
+needed gmin stepping or more, and in brackets those left to the transient
+fallback.
+
+=========== ======= ===== ======================================================
+Bench       Before  After Largest change of a row figure, any corner and step
+=========== ======= ===== ======================================================
+im3         18 (17) 0     im3_dbc -84.21 to -85.04 dBc (ff_hot, GAIN 00)
+loop        18 (6)  0     dm_pm_deg 73.86 to 73.82 deg (tt, GAIN 01)
+recover     9 (9)   0     recover_ns 199.8 to 199.1 ns (ss_cold, GAIN 00)
+gain_change 2 (2)   0     settle_ns 89.05 to 89.23 ns (ff_hot)
+offset      31 (3)  0     vos_mv sigma 1.93 to 1.94 mV (ff_hot, GAIN 10)
+ac          0       0     step_error_db 0.1268 to 0.1232 dB (ff_hot, GAIN 11)
+noise       0       0     in_parthz 24.442 to 24.448 pA/rtHz (ff_hot, GAIN 11)
+wake        3 (0)   2 (0) settle_ns 500.1 to 500.2 ns (ss_cold)
+=========== ======= ===== ======================================================
+
+Two side effects came with the fixed plate. At a change to GAIN 11 the
+capacitors now start near zero volts, where they used to carry the plate's
+distance from the output. The output common mode moves less at the change
+(up_cm_excursion_mv 24.5 to 9.3 mV at tt), and the output settles sooner at
+three corners (up_settle_ns 33.2 to 21.2 ns at tt, 44.8 to 29.5 ns at
+ss_hot) and 2.9 ns later at ff_hot. The change down still sets settle_ns.
+The off switch now has its drain at the output instead of below the input,
+so it is further off, and IM3 at GAIN 00 to 10 came out up to 0.8 dB lower
+(unchanged at ss_cold). At GAIN 11 it moved by 0.02 dB at most, and the open
+IM3 row at ff_hot reads -58.25 dBc against -58.27 dBc before.

@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := ota cmfb bias_bank vcm_ref fb_net wake_sw out_boost
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := ac loop noise im3 offset recover wake model gain_change
+BENCHES := ac loop noise im3 offset recover wake model model_loop gain_change
 STEP_BENCHES := ac loop noise im3
 JOBS ?= $(shell nproc)
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_bcs,ss_hot_bcs,ff_cold_wcs

@@ -252,7 +252,7 @@ a 120 ns run. The bench switches are now 10 Ohm, as in the recover bench. The
 outputs then start at 0.98 V at ss_hot (VDD 1.08 V) and the whole bench runs.
 
 Wake bench crawling at ss_cold with the routed sequencer
--------------------------------------------------------
+--------------------------------------------------------
 The first CI run with the routed sequencer netlist stopped the wake bench at
 ss_cold on its 60-minute limit, still in power-down at 77 ns of the first
 start. The routed netlist makes gated_clk in a NAND3 whose inputs are all low

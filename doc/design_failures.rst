@@ -552,6 +552,7 @@ offset      31 (3)  0     vos_mv sigma 1.93 to 1.94 mV (ff_hot, GAIN 10)
 ac          0       0     step_error_db 0.1268 to 0.1232 dB (ff_hot, GAIN 11)
 noise       0       0     in_parthz 24.442 to 24.448 pA/rtHz (ff_hot, GAIN 11)
 wake        3 (0)   2 (0) settle_ns 500.1 to 500.2 ns (ss_cold)
+model       65 (16) 0     dr_im3_error_db 1.90 to 0.25 dB (ff_hot)
 =========== ======= ===== ======================================================
 
 Two side effects came with the fixed plate. At a change to GAIN 11 the
@@ -563,4 +564,6 @@ ss_hot) and 2.9 ns later at ff_hot. The change down still sets settle_ns.
 The off switch now has its drain at the output instead of below the input,
 so it is further off, and IM3 at GAIN 00 to 10 came out up to 0.8 dB lower
 (unchanged at ss_cold). At GAIN 11 it moved by 0.02 dB at most, and the open
-IM3 row at ff_hot reads -58.25 dBc against -58.27 dBc before.
+IM3 row at ff_hot reads -58.25 dBc against -58.27 dBc before. The
+transistors' IM3 at GAIN 00 moved towards the model's (im3_error_db 1.77 to
+0.89 dB at ff_hot), and the dynamic range moved by 0.011 dB at most.

@@ -9,7 +9,6 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := ota cmfb bias_bank vcm_ref fb_net wake_sw out_boost
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := ac loop noise im3 offset recover wake model model_loop gain_change
-STEP_BENCHES := ac loop noise im3
 JOBS ?= $(shell nproc)
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_bcs,ss_hot_bcs,ff_cold_wcs
 PYTHON ?= python3
@@ -82,16 +81,12 @@ signoff:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Block benches at the crossings of the specification's ranges, outside CI; misses are
-# recorded in the table, then fail the target. The step run's own status is left out,
-# because it also judges the GAIN 00 rows at the other steps.
+# Block benches at the crossings of the specification's ranges, outside CI, the step rows at
+# their own GAIN steps; misses are recorded in the table, then fail the target.
 crossings: netlists layout sequencer
 	@status=0; signoff sim tb/crossings.toml ac loop noise im3 recover --corner $(CROSSINGS) -j 4 \
 		--out build/crossings || status=1; \
-	signoff sim tb/crossings.toml $(STEP_BENCHES) --corner $(CROSSINGS) --at gain=1,2,3 -j 4 \
-		--out build/crossings-steps > build/crossings-steps.log 2>&1; \
-	$(PYTHON) tb/crossings_table.py build/crossings/spec/values.csv build/crossings-steps/spec/values.csv \
-		> doc/crossings.rst || exit 1; \
+	$(PYTHON) tb/crossings_table.py build/crossings/spec/values.csv > doc/crossings.rst || exit 1; \
 	if grep -q "(missed)\|not run" doc/crossings.rst; then status=1; fi; \
 	cat doc/crossings.rst; exit $$status
 

@@ -177,8 +177,8 @@ figure comes from:
 .. include:: results.rst
 
 The block benches were also run at five crossings of the specification's
-ranges (``make crossings``). Every row holds there, and the table with its run
-is the record Crossing runs.
+ranges, the step rows at every GAIN step (``make crossings``). Every row holds
+there, and the table with its run is the record Crossing runs.
 
 GAIN steps
 ----------
@@ -263,12 +263,14 @@ takes over, seen through the input node's admittance.
 
 .. image:: noise_tt.png
 
-In the wake-up below PD falls at 300 ns, just after a clock edge, which is the
-slowest phase. The outputs are held at VSS until preset falls (about 550 ns),
+In the wake-up below PD falls at 100 ns, just after a clock edge, which is the
+slowest phase. The outputs are held at VSS until preset falls (about 350 ns),
 the CMFB loop then brings the common mode up while the outputs are still
-shorted, and after the hold ends (750 ns) the output settles to 40 uA times
-5 kOhm. READY rises at 1100 ns, and the 20 uA tone starts 1.1 us after the
-release.
+shorted, and after the hold ends (550 ns) the output settles to 40 uA times
+5 kOhm. READY rises at 900 ns, and the 20 uA tone starts at the next clock
+edge, 925 ns. The wake bench also starts once from OUTP, OUTN, INP and INN
+held at VDD until the release, in a run of its own, and that start is held to
+the same limits by the project's rows rails_start_*.
 
 .. image:: wake_tt.png
 

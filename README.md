@@ -166,12 +166,14 @@ bench simulates the routed netlist itself, written by OpenROAD's write_cdl on
 the kit's cells.
 
 The block benches were also run at five crossings of the specification's
-ranges before the gain steps; `doc/crossings.rst` has the figures and the
-run, and every row held there. `make crossings` now also runs the step benches
-at GAIN 01 to 11, but it was not rerun for this release. The behavioural model
-and what sets IM3 are described in `doc/model.rst`; its longer records are
-`doc/blockers.rst` and `doc/dynamic_range.rst`. Every row of the
-specification has its bench and is met.
+ranges, the step rows at GAIN 01 to 11 (`make crossings` on commit bd8e2f9,
+the circuit of this release); `doc/crossings.rst` has the figures, and every
+row held there. IM3 at GAIN 11 is -65.6 dBc at the hardest of them (ff,
+1.08 V, 85 C, fast passives). The behavioural model and what sets IM3 are
+described in `doc/model.rst`; its longer records are `doc/blockers.rst` and
+`doc/dynamic_range.rst`. Every row of the specification has its bench and is
+met. The open list `signoff/pending` holds no row, only the later work not
+built yet: the I/Q pair, the drawing of the other leaves and the pair's macro.
 
 ## Ports
 
@@ -235,13 +237,13 @@ on the open list `signoff/pending`.
 | `make layout` | runs `layout/ota_cmfb.tcl` in Magic and writes the core's GDS to `build/layout/` |
 | `make layout-rules` | the project's own LU.b and wide-line spacing checks on the drawn core |
 | `make sequencer-bench` | the sequencer's self-checking bench and reset test in Icarus, on the RTL and on the gate netlist (bench `sequencer` of `signoff/alma_tia.toml`) |
-| `make crossings` | the block benches at five crossings of the specification's ranges, outside CI; writes `doc/crossings.rst` |
+| `make crossings` | the block benches at five crossings of the specification's ranges, the step rows at their GAIN steps, outside CI; writes `doc/crossings.rst` |
 | `make model` | fits the behavioural model at the typical corner through `signoff sim` and prints its figures |
 | `make blockers` | the model fitted afresh at tt, a blocker swept from 2 to 50 MHz and in level beside the two-tone test, outside CI; writes `doc/blockers.rst` |
 | `make dynamic-range` | the model fitted afresh at every corner, its dynamic range in 2 MHz with its parts, outside CI; writes `doc/dynamic_range.rst` |
 | `make results RUN=...` | writes the results tables of the datasheet (`doc/results.rst`) and of this README from the values of the last `make test` or `make signoff`, naming the run given |
 | `make plots` | redraws the datasheet curves in `doc/` from the typical runs of `make` (needs matplotlib 3.11) |
-| `make test` | the same build with the flow, then pytest, the own layout checks, then `signoff run` on every configuration in `signoff/` with the ngspice CPU time of every bench run, then prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | the same build with the flow, then pytest, the own layout checks, then `signoff run` on every configuration in `signoff/` side by side, each log followed by the ngspice CPU time of every bench run and the wall time of every fault, then prints `signoff/pending` (this is what `.ci/run` calls) |
 
 The sequencer bench (`tb/seq_tb.sv`, run by `tb/sequencer.py`) checks every
 output and the gated clock, clock by clock, against a model of the sequence in

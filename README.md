@@ -232,7 +232,7 @@ on the open list `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, draws the core, runs the sequencer through the OpenROAD flow and writes its routed SPICE, then runs every bench at the typical corner side by side, the step benches at every GAIN step among them (`build/typical`); about 15 minutes on 8 cores, estimated from the CI run on 4f3c859 (2 minutes of flow, then the wake bench at tt, 752 s of CPU), not timed as a whole |
+| `make` | netlists the xschem leaves, draws the core, runs the sequencer through the OpenROAD flow and writes its routed SPICE, then runs every bench at the typical corner side by side, the step rows at their GAIN steps and both wake starts among them (`build/typical`); 327 s on 8 cores, timed on a clean clone of commit f7f386c with an empty HOME, two minutes of it in the flow |
 | `make flow` | the sequencer from RTL to routed GDS in the kit's stock OpenROAD flow (`build/flow/`), the kit's DRC deck on it, its routed netlist as `build/netlist/seq.spice`, and its slack and violation figures |
 | `make layout` | runs `layout/ota_cmfb.tcl` in Magic and writes the core's GDS to `build/layout/` |
 | `make layout-rules` | the project's own LU.b and wide-line spacing checks on the drawn core |

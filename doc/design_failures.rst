@@ -781,6 +781,15 @@ figures of the same runs, before / after, moved by at most about a quarter of
      - 0.0653 / 0.0706
      - 1.430 / 1.4265
 
+With the output-stage boost and the plate's DC path merged (commit bd8e2f9),
+the same bench took 4230 and 4239 accepted steps at tt (from power-down, from
+the rails), 4134 and 4145 at ss_cold, 4079 and 4093 at ss_hot and 4213 and 4230
+at ff_hot, within 0.4% of the counts without them at every corner (``signoff
+sim`` of the wake bench, one corner at a time). The boost is off at GAIN 00,
+where the wake bench runs, with its gate on VDD, so it adds no node that only
+leakage holds. Its power-down leakage raises the idle current at ff_hot from
+1.43 to 1.58 uA.
+
 Step-11 Cf plate held only by leakage
 -------------------------------------
 At ss_cold the im3, loop, recover and gain_change benches found no direct

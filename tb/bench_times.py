@@ -1,4 +1,4 @@
-"""ngspice CPU time of every bench run of a sign-off, summed over the circuits of each deck, and each fault's wall time."""
+"""ngspice CPU time of every deck run of a sign-off, the wall time of every command run and every fault."""
 
 import re
 import sys
@@ -20,6 +20,26 @@ def run_times(folder):
     return times
 
 
+def command_times(folder):
+    """{(bench, run): seconds} for every command bench's run, from its command line being written to its log's end."""
+    times = {}
+    for log in sorted(Path(folder, "spec").glob("*/*/command.log")):
+        start = log.with_name("command.log.cmd")
+        if not start.is_file():
+            raise SystemExit(f"bench_times: {log} has no {start.name} beside it")
+        times[(log.parent.parent.name, log.parent.name)] = log.stat().st_mtime - start.stat().st_mtime
+    return times
+
+
+def summary(times):
+    """Per bench: runs, the sum and the longest run."""
+    rows = {}
+    for (bench, _), seconds in times.items():
+        runs, total, longest = rows.get(bench, (0, 0.0, 0.0))
+        rows[bench] = (runs + 1, total + seconds, max(longest, seconds))
+    return rows
+
+
 def fault_times(folder):
     """{fault: seconds} from the first file that the fault check wrote in its folder to the last."""
     times = {}
@@ -35,12 +55,15 @@ def fault_times(folder):
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/alma_tia"
     times = run_times(folder)
-    benches = sorted({bench for bench, _ in times})
-    print("bench    runs   CPU s total   CPU s longest run")
-    for bench in benches:
-        runs = [seconds for (name, _), seconds in times.items() if name == bench]
-        print(f"{bench:8} {len(runs):4}   {sum(runs):11.1f}   {max(runs):17.1f}")
-    print(f"all      {len(times):4}   {sum(times.values()):11.1f}")
+    print("deck         runs   CPU s total   CPU s longest run")
+    for bench, (runs, total, longest) in sorted(summary(times).items()):
+        print(f"{bench:12} {runs:4}   {total:11.1f}   {longest:17.1f}")
+    print(f"all          {len(times):4}   {sum(times.values()):11.1f}")
+    commands = command_times(folder)
+    if commands:
+        print("command      runs   wall s longest run")
+        for bench, (runs, _, longest) in sorted(summary(commands).items()):
+            print(f"{bench:12} {runs:4}   {longest:18.0f}")
     faults = fault_times(folder)
     if faults:
         print("fault                              wall s")

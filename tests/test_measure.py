@@ -135,6 +135,25 @@ def test_bench_times_sum_each_run(tmp_path):
         bench_times.run_times(tmp_path)
 
 
+def test_command_times_from_command_line_to_log(tmp_path):
+    import os
+
+    import bench_times
+
+    for bench, run, start, end in [("sequencer", "tt", 100, 438), ("model", "tt", 50, 250), ("model", "ff_hot", 60, 280)]:
+        folder = tmp_path / "spec" / bench / run
+        folder.mkdir(parents=True)
+        for name, stamp in (("command.log.cmd", start), ("command.log", end)):
+            (folder / name).write_text("x")
+            os.utime(folder / name, (stamp, stamp))
+    times = bench_times.command_times(tmp_path)
+    assert times == {("model", "ff_hot"): 220, ("model", "tt"): 200, ("sequencer", "tt"): 338}
+    assert bench_times.summary(times) == {"model": (2, 420, 220), "sequencer": (1, 338, 338)}
+    (tmp_path / "spec" / "model" / "tt" / "command.log.cmd").unlink()
+    with pytest.raises(SystemExit, match="has no command.log.cmd"):
+        bench_times.command_times(tmp_path)
+
+
 def test_fault_times_first_to_last_file(tmp_path):
     import os
 

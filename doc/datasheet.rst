@@ -234,15 +234,16 @@ second move. The clock stops again after READY.
 The gain-change bench drives the step lines of the core directly, with 40 uA
 in, from 00 to 11 and back. The output is within 1% of its new value at most
 300 ns after the step lines move (row gain_change_settle), which leaves READY
-at least 50 ns after it. At tt the step down to 11 settles in 33 ns and the
-step up to 00 in 108 ns, the time constant of Rf Cf at 00.
+at least 50 ns after it. At tt the step down to 11 settles in 36 ns and the
+step up to 00 in 108 ns, the time constant of Rf Cf at 00 (sign-off run on
+commit ea116a4).
 
 .. image:: gain_change_tt.png
 
 Curves
 ------
 The curves below were drawn by ``doc/plots.py`` from the tt runs of the ac,
-gain-change, im3, noise and wake benches in the sign-off run on commit 4f3c859
+gain-change, im3, noise and wake benches in the sign-off run on commit ea116a4
 (``.ci/run`` on a clean clone; source: extracted core). The step curves and
 the gain-change curve are in the section GAIN steps above. Transimpedance is
 flat at 5.0 kOhm to about 8 MHz, where Cf takes over, and the input impedance

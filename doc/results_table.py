@@ -79,6 +79,7 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 # where each figure comes from, by bench
 SOURCES = {
     "model": "model",
+    "model_loop": "model",
     "sequencer": "RTL",
     "flow": "routed",
     "ota_fu": "extracted",

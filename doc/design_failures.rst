@@ -582,6 +582,12 @@ VDD, so each boost device leaks like 30 more fingers of M7 into an output that
 sits near VSS. A scratch op of the core in power-down at ff_hot put the
 boost's share at 0.15 uA.
 
+Two budgets of the I/Q pair move with the boost. Two channels at GAIN 11 would
+draw about 6.2 mA at tt against the pair's 5.0 mA row, which holds at GAIN 00,
+where the wake bench runs, and the boost's leakage adds about 0.3 uA at ff_hot
+to the pair's power-down current against its 3 uA row. The pair's rows must say
+at which step they are judged.
+
 Wake bench time spent at the clock edges
 ----------------------------------------
 The wake bench ran both starts in one ngspice run, 862 CPU s at ss_cold with

@@ -1,7 +1,7 @@
 Dynamic-range record
 ====================
 
-Made by ``make dynamic-range`` on commit bc0f200, run 2026-12-25 23:34 UTC, from fresh fits of the model
+Made by ``make dynamic-range`` on commit de4e7d7, run 2026-12-26 06:25 UTC, from fresh fits of the model
 at every corner (``build/records/dynamic-range/spec/model/CORNER``).
 
 At each corner and gain step the model finds the tone level (peak
@@ -15,22 +15,22 @@ specification holds GAIN 00 at the typical corner to at least 64 dB.
 =======  ====  =========  ==============  =====================  =======  ========================================
 corner   GAIN  tone (mV)  noise (uV rms)  in at 1 MHz (pA/rtHz)  DR (dB)  IM3 at 200 mV, model / transistors (dBc)
 =======  ====  =========  ==============  =====================  =======  ========================================
-tt       00    389        72.4            9.59                   71.6     -91.9 / -90.7
-         01    401        43.0            11.24                  76.4     -94.0 / -92.8
-         10    406        27.8            14.46                  80.3     -89.6 / -88.9
-         11    323        20.0            20.79                  81.2     -76.4 / -76.2
+tt       00    389        72.4            9.59                   71.6     -92.0 / -90.9
+         01    401        43.0            11.24                  76.4     -94.0 / -93.0
+         10    406        27.8            14.46                  80.3     -89.6 / -89.0
+         11    391        20.0            20.80                  82.8     -83.2 / -82.8
 ss_cold  00    382        67.1            8.15                   72.1     -91.4 / -90.9
-         01    382        39.7            9.44                   76.7     -79.1 / -78.7
-         10    372        25.3            11.97                  80.3     -74.9 / -74.6
-         11    297        17.8            16.92                  81.4     -70.0 / -69.9
-ss_hot   00    333        93.5            11.35                  68.0     -84.9 / -83.7
-         01    346        55.4            13.12                  72.9     -86.0 / -85.1
+         01    382        39.7            9.44                   76.7     -79.0 / -78.7
+         10    372        25.3            11.97                  80.4     -74.8 / -74.6
+         11    345        17.9            16.93                  82.7     -72.1 / -71.8
+ss_hot   00    333        93.5            11.35                  68.0     -84.8 / -83.8
+         01    345        55.4            13.12                  72.9     -86.0 / -85.2
          10    351        35.3            16.60                  76.9     -82.6 / -82.0
-         11    297        24.9            23.45                  78.5     -72.1 / -71.9
-ff_hot   00    370        73.1            10.78                  71.1     -86.0 / -84.2
-         01    381        43.9            12.78                  75.7     -83.5 / -81.7
+         11    341        24.9            23.46                  79.7     -77.8 / -77.4
+ff_hot   00    369        73.1            10.78                  71.1     -85.8 / -85.0
+         01    381        43.9            12.78                  75.7     -83.4 / -82.0
          10    358        28.8            16.71                  78.9     -74.6 / -73.0
-         11    200        21.0            24.44                  76.6     -60.0 / -58.3
+         11    286        21.1            24.43                  79.6     -68.6 / -67.7
 =======  ====  =========  ==============  =====================  =======  ========================================
 
 The level at GAIN 00 is checked with a transistor two-tone at that level in
@@ -40,10 +40,10 @@ its swept range, of which 90% is VSS.
 =======  =========  ===========  =================  ===============  ======================  ====================
 corner   tone (mV)  model (dBc)  transistors (dBc)  difference (dB)  output stage swing (%)  output CM shift (mV)
 =======  =========  ===========  =================  ===============  ======================  ====================
-tt       389.3      -60.00       -58.57             1.43             83                      -1.24
-ss_cold  381.9      -60.00       -59.38             0.62             85                      -5.17
-ss_hot   333.0      -60.00       -59.16             0.84             78                      -2.03
-ff_hot   369.9      -60.00       -58.25             1.75             78                      -0.86
+tt       389.3      -60.00       -59.44             0.70             83                      -1.24
+ss_cold  381.9      -60.00       -59.37             0.82             85                      -5.16
+ss_hot   332.9      -60.00       -59.39             0.72             78                      -2.03
+ff_hot   369.4      -60.00       -59.87             0.25             78                      -0.86
 =======  =========  ===========  =================  ===============  ======================  ====================
 
 From GAIN 00 to 10 the level is where the output nears VSS at the negative

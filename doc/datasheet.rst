@@ -304,9 +304,9 @@ products. The model searches the tone level at which its two-tone IM3 reaches
 same run (the row model IM3 against transistors at its -60 dBc level). At
 GAIN 00 the level is about 390 mV per tone at tt, where the output nears VSS
 and M6 enters triode, and the dynamic range is 71.6 dB against the
-specification's 64 dB. It grows at the lower steps (81.2 dB at GAIN 11 at tt),
+specification's 64 dB. It grows at the lower steps (82.8 dB at GAIN 11 at tt),
 because the noise limit grows with the step while the level stays near the
-rails. The Dynamic-range record (``make dynamic-range``, on commit bc0f200,
+rails. The Dynamic-range record (``make dynamic-range``, on commit de4e7d7,
 whose analog circuit is the one released) gives every corner and step with
 its parts, and the table of GAIN steps gives the sign-off run's figures.
 

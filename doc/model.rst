@@ -289,41 +289,40 @@ The model can't see:
 Results
 -------
 ``signoff sim signoff/alma_tia.toml model`` at each corner, run by
-``make dynamic-range`` on commit bc0f200 (the run of
-``doc/dynamic_range.rst``). A rerun on commit a9939af gave the same figures.
-The IM3 rows are at 200 mV per tone.
+``make dynamic-range`` on commit de4e7d7 (the run of
+``doc/dynamic_range.rst``), on the circuit with the output-stage boost at
+GAIN 11 and the DC path of the step-11 Cf plate. The IM3 rows are at 200 mV
+per tone.
 
 =======================================  =======  =======  =======  =======
 figure                                   tt       ss_cold  ss_hot   ff_hot
 =======================================  =======  =======  =======  =======
-GAIN 00 IM3, model (dBc)                 -91.92   -91.43   -84.86   -86.01
-GAIN 00 IM3, transistors (dBc)           -90.67   -90.91   -83.73   -84.21
-GAIN 00 model against transistors (dB)   1.25     0.52     1.13     1.80
-GAIN 01 model against transistors (dB)   1.13     0.46     0.94     1.80
-GAIN 10 model against transistors (dB)   0.66     0.32     0.57     1.66
-GAIN 11 model against transistors (dB)   0.22     0.15     0.25     1.75
-GAIN 01 IM3, transistors (dBc)           -92.85   -78.65   -85.09   -81.67
-GAIN 10 IM3, transistors (dBc)           -88.93   -74.55   -82.00   -72.97
-GAIN 11 IM3, transistors (dBc)           -76.16   -69.89   -71.89   -58.27
-loop gain at 1.4 MHz, GAIN 00 (dB)       25.65    25.27    22.36    25.66
-phase margin, GAIN 00 / 11 (deg)         83.3/59  83.3/61  87.2/62  83.3/56
+GAIN 00 IM3, model (dBc)                 -91.97   -91.39   -84.83   -85.84
+GAIN 00 IM3, transistors (dBc)           -90.88   -90.91   -83.85   -85.04
+GAIN 00 model against transistors (dB)   1.09     0.48     0.99     0.80
+GAIN 01 model against transistors (dB)   1.03     0.39     0.81     1.40
+GAIN 10 model against transistors (dB)   0.63     0.27     0.53     1.60
+GAIN 11 model against transistors (dB)   0.35     0.39     0.36     0.82
+GAIN 01 IM3, transistors (dBc)           -93.02   -78.65   -85.19   -82.02
+GAIN 10 IM3, transistors (dBc)           -88.99   -74.55   -82.05   -73.03
+GAIN 11 IM3, transistors (dBc)           -82.83   -71.76   -77.40   -67.74
+loop gain at 1.4 MHz, GAIN 00 (dB)       25.65    25.27    22.36    25.65
+phase margin, GAIN 00 / 11 (deg)         83.1/62  83.1/64  87.0/65  83.1/59
 Zt at 1 MHz, GAIN 00 (kOhm)              5.008    5.440    5.502    4.532
--60 dBc level, GAIN 00 (mV)              389.3    381.9    333.0    369.9
-transistors there (dBc)                  -58.57   -59.38   -59.16   -58.25
+-60 dBc level, GAIN 00 (mV)              389.3    381.9    332.9    369.4
+transistors there (dBc)                  -59.44   -59.37   -59.39   -59.88
 dynamic range, GAIN 00 (dB)              71.6     72.1     68.0     71.1
-dynamic range, GAIN 11 (dB)              81.2     81.4     78.5     76.6
-wake time constant (ns)                  24.8     26.5     31.5     20.8
-CPU time of the bench (s)                164      320      155      154
+dynamic range, GAIN 11 (dB)              82.8     82.7     79.7     79.6
+wake time constant (ns)                  24.7     26.5     31.5     20.8
+CPU time of the bench (s)                185      186      203      200
 =======================================  =======  =======  =======  =======
 
 The specification's row holds the model's IM3 within 3 dB of the transistors'
 at GAIN 00 at every corner, and its dynamic-range row (stretch) GAIN 00 at the
-typical corner at 64 dB or more. The bench also prints the figures that two
-draft rows hold to 3 dB: ``im3_error_steps_db`` and ``dr_im3_error_db``. The
-table's circuit had no output-stage boost, and its transistors read -58.3 dBc
-at ff_hot, GAIN 11. With the boost (the bench at ff_hot on commit ded6741)
-they read -67.75 dBc there and the model -68.58 dBc, and the largest
-difference over GAIN 01 to 11 is 1.76 dB (at GAIN 01, unchanged).
+typical corner at 64 dB or more. The project's rows hold ``im3_error_steps_db``
+(the largest of GAIN 01 to 11) and ``dr_im3_error_db`` (the check at the
+-60 dBc level) to 3 dB as well. Before the boost the transistors read -58.3 dBc
+at ff_hot, GAIN 11 (commit bc0f200).
 
 About two-thirds of the CPU time goes to the transistor two-tones (one a step
 and the check at the -60 dBc level, 17 to 28 s each at tt and up to 58 s at
@@ -341,4 +340,8 @@ switches the transistors still passed -60 dBc with it (-83.5, -81.8, -77.5
 and -77.6 dBc at tt, ss_cold, ss_hot and ff_hot), but the model's loop gain at
 1.4 MHz fell to 20.4, 19.6, 16.9 and 21.0 dB, and the row failed at ss_cold
 and ss_hot (scratch copy with the patch applied, ``signoff sim`` of the model
-bench at each corner).
+bench at each corner). The row is now judged by the short bench
+``model_loop``, which fits only the linear model at GAIN 00 (about 5 s of
+CPU a corner), so the fault check reruns seconds rather than the whole model.
+With the patch it reads 16.9 dB at ss_hot and 19.6 dB at ss_cold
+(``signoff sim`` of model_loop on a scratch copy of commit 2f8401e).

@@ -26,7 +26,9 @@ unit, 10 three and 11 all seven, so Rf is 2.56 kOhm, 1.28 kOhm, 640 Ohm and
 the steps come from matched units and a switch's spread over the corners
 shifts every branch alike. At 11 a further Cf is switched in as well, because
 with Rf at 320 Ohm the feedback factor at the loop's crossover rises and the
-phase margin would fall to about 46 deg with the fast passives.
+phase margin would fall to about 46 deg with the fast passives. A 1 MOhm rhigh
+across that Cf holds its switched plate at the output's DC level while its
+switch is off, so the plate never rests on leakage alone.
 
 At GAIN 11 each output must also drive about 0.7 mA peak into its 320 Ohm
 network at the two-tone test's peaks, against the second stage's 1 mA of bias,

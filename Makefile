@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES := ota cmfb bias_bank vcm_ref fb_net wake_sw out_boost
+LEAVES := ota cmfb bias_bank vcm_ref bias_bank_iq vcm_ref_iq fb_net wake_sw out_boost
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := ac loop noise im3 offset recover wake model model_loop gain_change
 JOBS ?= $(shell nproc)

@@ -107,7 +107,8 @@ results:
 	$(PYTHON) doc/results_table.py --run "$(RUN)" --rst doc/results.rst --readme README.md \
 		--steps build/signoff/alma_tia/spec \
 		--values signoff/alma_tia.toml=build/signoff/alma_tia/spec/values.csv \
-		signoff/ota_cmfb.toml=build/signoff/ota_cmfb/spec/values.csv
+		signoff/ota_cmfb.toml=build/signoff/ota_cmfb/spec/values.csv \
+		--pair signoff/alma_tia_iq.toml=build/signoff/alma_tia_iq/spec/values.csv
 
 # datasheet curves from the tt runs of `make typical`, or of RUNS (a spec folder of `signoff run`;
 # needs matplotlib)

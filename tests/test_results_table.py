@@ -98,3 +98,30 @@ def test_steps_table_takes_a_sweep_of_signoff_sim(tmp_path):
     (tmp_path / "ac" / "tt_gain_2").mkdir()
     with pytest.raises(results_table.ResultsError, match="two runs"):
         results_table.steps_table(str(tmp_path))
+
+
+def test_pair_table_goes_between_its_own_markers(tmp_path, monkeypatch):
+    config = tmp_path / "pair.toml"
+    config.write_text('[[corner]]\nname = "tt"\n\n[[spec]]\nname = "pair_image_rejection"\n'
+                      'figure = "pair_ac.irr_db"\nmin = 40\nunit = "dB"\n')
+    values = tmp_path / "pair.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "pair_image_rejection,tt gain=0 sample 1,51.5,dB,schematic\n"
+                      "pair_image_rejection,tt gain=3 sample 2,62.25,dB,schematic\n")
+    single = tmp_path / "single.toml"
+    single.write_text('[[corner]]\nname = "tt"\n')
+    single_values = tmp_path / "single.csv"
+    single_values.write_text("row,where,value,unit,netlist\n")
+    readme = tmp_path / "README.md"
+    readme.write_text("a\n<!-- results start -->\n<!-- results end -->\n"
+                      "<!-- pair results start -->\nstale table\n<!-- pair results end -->\nb\n")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("")
+    monkeypatch.chdir(tmp_path)
+    results_table.main(["--run", "commit x", "--values", f"{single}={single_values}",
+                        "--pair", f"{config}={values}", "--readme", str(readme)])
+    text = readme.read_text()
+    pair_part = text.split("<!-- pair results start -->")[1].split("<!-- pair results end -->")[0]
+    assert "stale table" not in pair_part
+    assert "| image rejection at 1 MHz, 30 samples, every GAIN step | at least 40 | dB | 51.5 to 62.25 |" in pair_part
+    assert "commit x" in pair_part

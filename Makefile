@@ -111,10 +111,11 @@ results:
 		--pair signoff/alma_tia_iq.toml=build/signoff/alma_tia_iq/spec/values.csv
 
 # datasheet curves from the tt runs of `make typical`, or of RUNS (a spec folder of `signoff run`;
-# needs matplotlib)
+# needs matplotlib); PAIR_RUNS, the I/Q pair's spec folder, adds its image-rejection plot
 RUNS ?= build/typical/spec
+PAIR_RUNS ?=
 plots:
-	$(PYTHON) doc/plots.py $(RUNS)
+	$(PYTHON) doc/plots.py $(RUNS) $(PAIR_RUNS)
 
 clean:
 	rm -rf build

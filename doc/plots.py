@@ -1,4 +1,5 @@
-"""Datasheet curves from the tt runs of `make typical`, or of the sign-off run folder given."""
+"""Datasheet curves from the tt runs of `make typical`, or of the sign-off run folder given;
+a second folder, the I/Q pair's, adds its image-rejection plot."""
 
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ import measure  # noqa: E402
 import post_wake  # noqa: E402
 
 RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/typical/spec")
+PAIR_RUNS = Path(sys.argv[2]) if len(sys.argv) > 2 else None
 OUT = Path(__file__).resolve().parent
 
 
@@ -116,6 +118,33 @@ def noise_plot():
     figure.savefig(OUT / "noise_tt.png")
 
 
+def irr_plot():
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for gain in range(4):
+        runs = sorted(PAIR_RUNS.glob(f"pair_ac/tt_gain_{gain}_sample_*"))
+        if len(runs) != 30:
+            raise SystemExit(f"plots: {len(runs)} mismatch samples of pair_ac at GAIN {gain:02b}, not 30")
+        points = []
+        for run in runs:
+            figures = dict(line.split(" = ") for line in (run / "post.log").read_text().splitlines() if " = " in line)
+            points.append((float(figures["phase_diff_deg"]), float(figures["gain_error_pct"])))
+        phase, error = np.array(points).T
+        axis.plot(phase, error, "o", markersize=3, label=f"GAIN {gain:02b}")
+
+    # the 40 dB contour: small errors give IRR = 4 / (epsilon^2 + p^2)
+    angle = np.linspace(0, 2 * np.pi, 200)
+    radius = 2 * 10 ** (-40 / 20)
+    axis.plot(np.degrees(radius * np.sin(angle)), 100 * radius * np.cos(angle), color="grey",
+              linewidth=0.8, label="IRR 40 dB")
+    axis.set_xlabel("phase difference Q against I (deg)")
+    axis.set_ylabel("gain error |Zq/Zi| - 1 (%)")
+    axis.set_title("I/Q mismatch at 1 MHz, 30 samples a step, tt")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(OUT / "pair_irr_tt.png")
+
+
 if __name__ == "__main__":
     transimpedance_plot()
     steps_plot()
@@ -123,3 +152,5 @@ if __name__ == "__main__":
     wake_plot()
     im3_spectrum_plot()
     noise_plot()
+    if PAIR_RUNS:
+        irr_plot()

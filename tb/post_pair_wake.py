@@ -39,13 +39,13 @@ def slowest_edge(time, value, vdd, start):
         raise measure.MeasureError(f"no transition after {start:.4g} s")
     longest = 0.0
     for k in crossings:
-        rising = value if high[k + 1] else 1 - value
-        below = np.nonzero(rising[: k + 1] < 0.1)[0]
+        swing = value if high[k + 1] else 1 - value
+        below = np.nonzero(swing[: k + 1] < 0.1)[0]
         if not below.size:
             raise measure.MeasureError(f"edge at {time[k]:.4g} s starts above 10%")
         origin = time[below[-1]]
-        ten = measure.rise_time(time, rising, 0.1, origin)
-        ninety = measure.rise_time(time, rising, 0.9, origin)
+        ten = measure.rise_time(time, swing, 0.1, origin)
+        ninety = measure.rise_time(time, swing, 0.9, origin)
         longest = max(longest, ninety - ten)
     return longest
 
@@ -54,13 +54,13 @@ def report(time, wave, vdd, references):
     """Printed figures by name, in the rows' units. Supply currents only for the start from power-down."""
     channels = {channel: post_wake.start_figures(time, channel_wave(wave, channel), vdd, references[channel])
                 for channel in CHANNELS}
-    first = channels[CHANNELS[0]]
+    shared = channels[CHANNELS[0]]
     settle = max(figures["settle"] for figures in channels.values())
     lines = {f"pbias_{channel}": channels[channel]["pbias_vsg_settle"] for channel in CHANNELS}
-    lines |= {line: first[f"{line}_settle"] for line in ("nbias", "vcm")}
+    lines |= {line: shared[f"{line}_settle"] for line in ("nbias", "vcm")}
 
     printed = {f"reference_{channel}_kohm": abs(references[channel]) / post_wake.INPUT_DC / 1e3 for channel in CHANNELS}
-    printed["hold_end_ns"] = first["hold_end"] * 1e9
+    printed["hold_end_ns"] = shared["hold_end"] * 1e9
     printed |= {f"{line}_ns": seconds * 1e9 for line, seconds in lines.items()}
     for name in CONTROLS:
         printed[f"{name}_edge_ns"] = slowest_edge(time, wave[name], vdd, post_wake.RELEASE) * 1e9
@@ -71,8 +71,8 @@ def report(time, wave, vdd, references):
     printed["bias_ns"] = max(lines.values()) * 1e9
     printed |= {f"settle_{channel}_ns": channels[channel]["settle"] * 1e9 for channel in CHANNELS}
     printed["settle_ns"] = settle * 1e9
-    printed["ready_ns"] = first["ready"] * 1e9
-    printed["ready_margin_ns"] = (first["ready"] - settle) * 1e9
+    printed["ready_ns"] = shared["ready"] * 1e9
+    printed["ready_margin_ns"] = (shared["ready"] - settle) * 1e9
     for channel in CHANNELS:
         printed[f"zt_{channel}_kohm"] = channels[channel]["zt"]
         cm = measure.mean(time, wave[f"out_cm_{channel}"], post_wake.TONE_START, post_wake.TONE_STOP)

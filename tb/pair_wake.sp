@@ -100,7 +100,10 @@ xstep3r step3_ref vdd_ref vdd_ref vss sg13g2_inv_1
 * Shunts and charge floor as in wake.sp: 1 TOhm from every node to ground gets ngspice
 * past the clock gate's floating stack node at ss_cold, and chgtol at 30 times the
 * default keeps the sequencer's few-fC cell nodes from setting ps steps at every edge.
-.options method=gear reltol=1e-4 chgtol=3e-13 rshunt=1e12
+* abstol is ten times the default. With the inputs held at VDD in power-down, Newton at
+* ss_cold missed its 1 pA current tolerance at nearly every step above 0.25 ns, so the
+* first 99 ns of that start took 139 s of its 372 s.
+.options method=gear reltol=1e-4 chgtol=3e-13 abstol=1e-11 rshunt=1e12
 
 .control
 set num_threads=1

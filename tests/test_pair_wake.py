@@ -10,7 +10,7 @@ TB = os.path.join(os.path.dirname(__file__), "..", "tb")
 sys.path.insert(0, TB)
 sys.path.insert(0, os.path.join(TB, "parts"))
 import measure  # noqa: E402
-import pair_nodesets  # noqa: E402
+import nodesets  # noqa: E402
 import post_pair_wake  # noqa: E402
 import post_wake  # noqa: E402
 
@@ -177,6 +177,7 @@ def test_deck_writes_the_columns_that_the_script_reads():
     assert len(written) == len(post_pair_wake.COLUMNS)
 
 
-def test_reference_guesses_are_generated():
-    with open(os.path.join(TB, "parts", "nodeset_pair_reference.spice")) as stream:
-        assert stream.read() == pair_nodesets.text()
+@pytest.mark.parametrize("name", sorted(nodesets.BENCHES))
+def test_guesses_are_generated(name):
+    with open(os.path.join(TB, "parts", name)) as stream:
+        assert stream.read() == nodesets.text(*nodesets.BENCHES[name])

@@ -18,6 +18,17 @@ set_load 0.5 [get_ports step1]
 set_load 0.9 [get_ports step2]
 set_load 2.35 [get_ports step3]
 
+# Wake and power-down lines
+# In the I/Q pair PRESET and HOLD drive the wake switches of both channels, and PD_A the
+# power-down gates of the shared bias bank and vcm reference, so the pair sets their loads. These
+# are the gates and wires on each line in tia_iq_core at the ff corner, the larger of line high
+# and line low with the other two lines at either level (0.38, 0.36 and 0.11 pF in an ngspice AC
+# run, against 0.16, 0.15 and 0.06 pF in the single macro), with a tenth added. READY keeps the
+# default load.
+set_load 0.42 [get_ports preset]
+set_load 0.4 [get_ports hold]
+set_load 0.13 [get_ports pd_a]
+
 # Synchronous outputs
 # READY is sampled by the user's logic on clk, and PRESET and HOLD drive the core's switches in
 # step with it, so all three get a fifth of the period and must never change before the edge.

@@ -861,3 +861,51 @@ so it is further off, and IM3 at GAIN 00 to 10 came out up to 0.8 dB lower
 IM3 row at ff_hot reads -58.25 dBc against -58.27 dBc before. The
 transistors' IM3 at GAIN 00 moved towards the model's (im3_error_db 1.77 to
 0.89 dB at ff_hot), and the dynamic range moved by 0.011 dB at most.
+
+Pair's operating point left to gmin stepping
+--------------------------------------------
+The first pair ac bench at tt and GAIN 00 missed its direct operating point,
+and gmin stepping took over (7.7 s a run against about 1 s). The single
+core's guesses, typed twice under xi. and xq., covered every analog net but
+not the control lines or the step lines behind the pair's own kit buffers.
+nodesets.py now also guesses the bench's control lines and each
+channel's buffered step lines from the deck's {gain}. The 16 runs of the pair
+ac bench (four corners, GAIN 00 to 11), its 121 runs at tt with mismatch and
+the overload bench's runs then converged directly, with no gmin stepping and
+no transient fallback (``signoff sim`` on the pair's configuration, commit
+b811ad3, with stand-ins for the pair's bias bank and vcm reference that
+differ from the drawn leaves only in a 5 fF wire estimate and the divider's
+unit lengths).
+
+Pair wake start from the rails slow in power-down at ss_cold
+------------------------------------------------------------
+The pair's start from the rails took 372 CPU s at ss_cold against 248 s for
+its start from power-down, and 139 s of it went to the first 99 ns, in
+power-down. With all four inputs held at VDD, Newton missed its current
+tolerance (abstol, 1 pA) at nearly every step above about 0.25 ns, and
+ngspice cut the step by eight and doubled it back again and again. Holding
+only the outputs was fast, and the single's start from the rails did not show
+it, though its channel sits at the same DC state. More Newton iterations
+(itl4), a floor on the step (delmin), the forcing switches on a source of
+their own and KLU did not help. The pair wake bench now sets abstol to
+1e-11. Every row figure at the four corners is unchanged to five digits,
+the power-down current moved by at most 0.5 nA, and the start at ss_cold
+takes 246 CPU s and 4,126 steps, the single's count (``signoff sim`` of
+pair_wake, commit 6a3cca9, stand-in leaves as above).
+
+Sequencer outputs timed at a tenth of their load
+------------------------------------------------
+The flow's constraints gave PRESET, HOLD and PD_A the default 0.01 pF, while
+the single already puts about 0.16, 0.15 and 0.06 pF on them, and the pair,
+where both channels hang on each line, 0.38, 0.36 and 0.11 pF. The pair's
+wake bench at ss_cold read 10 to 90% edges of 1.71 ns (HOLD) and 2.09 ns
+(PRESET) from the flow's buf_1 output cells, against 0.72 and 0.92 ns in the
+single. The loads were measured in an ngspice AC run of the pair core at
+ff_hot, each line high and low with the other two at every level, and set
+with a tenth added (0.42, 0.40 and 0.13 pF). The flow then put buf_2 cells on
+PRESET and HOLD and kept buf_1 on PD_A. Setup slack fell from 4.62 to
+4.08 ns, in the 5 ns limit from PD to PD_A, and max-cap slack on these three
+outputs is at least 0.17 pF. The wake bench at ff_hot then read 0.50 ns
+(HOLD), 0.60 ns (PRESET) and 0.42 ns (PD_A), and the power-down current was
+1.584 uA for the single and 2.486 uA for the pair (``make sequencer`` and
+``signoff sim`` of both wake benches at ff_hot, commit 6dec739).

@@ -26,6 +26,8 @@ echo "out_cm_i_v = $&out_cm_i"
 echo "out_cm_q_v = $&out_cm_q"
 echo "vos_i_mv = $&vos_i_mv"
 echo "vos_q_mv = $&vos_q_mv"
+let idd_ma = -i(vdd)*1000
+echo "idd_ma = $&idd_ma"
 
 * I driven, then Q driven
 ac lin 1 1meg 1meg

@@ -9,6 +9,13 @@ a fully differential two-stage Miller OTA with resistive feedback, a
 differential-difference CMFB, a bias bank with power-down switches and a
 SystemVerilog wake-up sequencer placed and routed in the kit's standard cells.
 
+The IP comes as a single channel, `alma_tia`, and as a matched I/Q pair,
+`alma_tia_iq`, for the two mixer outputs of a low-IF receiver. The pair holds
+two channels, each with its own OTA, CMFB, feedback networks and wake
+switches, on one IBIAS input, one bias bank with a pbias leg for each channel,
+one VDD/3 reference and one sequencer, and both channels always sit at the
+same GAIN step.
+
 ```
               IBIAS (10 uA in)    CLK (40 MHz)     PD    GAIN[1:0]
                   |                   |             |        |
@@ -26,10 +33,26 @@ SystemVerilog wake-up sequencer placed and routed in the kit's standard cells.
    +------------------------------------------------------------------+
 ```
 
+The pair `alma_tia_iq` places two such channels around the shared parts:
+
+```
+            IBIAS        CLK   PD   GAIN[1:0]
+              |           |     |       |
+   +----------v-----------v-----v-------v-----------------------------+
+   |  bias_bank_iq    vcm_ref_iq    seq -----------------------------+--> READY
+   |   | pbias_i  | nbias  | vcm     | pd_a, preset, hold,            |
+   |   | pbias_q  |        |         | step lines (a buffer set each) |
+   |   v          v        v         v                                |
+   |  INP_I, INN_I --> channel I (ota, cmfb, 2 x fb_net, wake_sw,     |
+   |                   out_boost) ------------------> OUTP_I, OUTN_I  |
+   |  INP_Q, INN_Q --> channel Q, the same ----------> OUTP_Q, OUTN_Q  |
+   +------------------------------------------------------------------+
+```
+
 ## Results
 
 The tables below come from the sign-off run named in their first line
-(`signoff run` on both configurations). The datasheet (`doc/datasheet.rst`)
+(`signoff run` on every configuration). The datasheet (`doc/datasheet.rst`)
 gives the same figures with the source of each: extracted core (OTA and CMFB
 amplifier from their extracted layout, the other leaves schematics with
 estimated wire loads, the sequencer as its routed netlist in the kit's
@@ -94,6 +117,17 @@ The project's own rows, from the same run:
 | input-referred noise at 1 MHz, GAIN 11 | at most 39.6 | pA/rtHz | 20.8 |  | 23.46 |  | extracted core | noise |
 | core unity-gain frequency with its loads | at least 100 | MHz | 133.7 |  | 101.4 | 131 | extracted | ota_fu |
 <!-- results end -->
+
+### The I/Q pair
+
+The pair's rows are the project's own, in `signoff/alma_tia_iq.toml`, which
+runs beside the single macro's configuration. Image rejection, crosstalk and
+offset come from 30 seeded mismatch samples at tt; the other rows hold at the
+corners they name, the wake rows with the pair and its sequencer from both
+starts. `doc/datasheet.rst` describes the pair and plots its image rejection.
+
+<!-- pair results start -->
+<!-- pair results end -->
 
 ### GAIN steps
 
@@ -165,7 +199,8 @@ ports and the reset nets) fill about 17% of the core. The constraints clock CLK
 at 40 MHz with a 5% derate on every delay, give READY, PRESET and HOLD a fifth
 of the period to the user's flops, treat PD and GAIN as asynchronous, bound PD
 to PD_A at 5 ns, load the step lines with the switch gates of both feedback
-networks and check the clock gate's stop input within half a period. The routed
+networks, load PRESET, HOLD and PD_A with the pair's switches and power-down
+gates, and check the clock gate's stop input within half a period. The routed
 block is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
 corners, and its GDS goes through the kit's KLayout DRC deck with the antenna
 rules. The density rules are not run on it, because the block carries no metal
@@ -181,8 +216,9 @@ row held there. IM3 at GAIN 11 is -65.6 dBc at the hardest of them (ff,
 1.08 V, 85 C, fast passives). The behavioural model and what sets IM3 are
 described in `doc/model.rst`; its longer records are `doc/blockers.rst` and
 `doc/dynamic_range.rst`. Every row of the specification has its bench and is
-met. The open list `signoff/pending` holds no row, only the later work not
-built yet: the I/Q pair, the drawing of the other leaves and the pair's macro.
+met, and so is every row of the I/Q pair. The open list `signoff/pending`
+holds no row, only the later work not built yet: the drawing of the other
+leaves and the pair's macro.
 
 ## Ports
 
@@ -196,6 +232,18 @@ built yet: the I/Q pair, the drawing of the other leaves and the pair's macro.
 | GAIN0, GAIN1 | digital in | GAIN[1:0], the transimpedance step: 00 5.0 kOhm, 01 2.5 kOhm, 10 1.25 kOhm, 11 0.625 kOhm; static, set before PD falls or changed while active |
 | PD | digital in | power-down, high is off, asynchronous; high while VDD rises, or pulsed high once VDD is in range, for the full wake-up; must never be tied low |
 | READY | digital out | high once the output is valid |
+
+The pair has the same pins with a channel's suffix on the analog ones, and
+one IBIAS, CLK, PD, GAIN and READY for both channels:
+
+| pin | kind | use |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, as the single macro |
+| INP_I, INN_I, INP_Q, INN_Q | analog in | the two mixer outputs |
+| OUTP_I, OUTN_I, OUTP_Q, OUTN_Q | analog out | as the single macro, 2 pF load each |
+| IBIAS | analog in | 10 uA for both channels, parked at VDD in power-down |
+| CLK, PD, GAIN0, GAIN1 | digital in | as the single macro; GAIN sets both channels |
+| READY | digital out | high once both channels' outputs are valid |
 
 PD is the sequencer's only reset. If VDD rises with PD low, the flops come up
 in any state and the sequencer takes it as a point of its own sequence. From
@@ -250,8 +298,8 @@ on the open list `signoff/pending`.
 | `make model` | fits the behavioural model at the typical corner through `signoff sim` and prints its figures |
 | `make blockers` | the model fitted afresh at tt, a blocker swept from 2 to 50 MHz and in level beside the two-tone test, outside CI; writes `doc/blockers.rst` |
 | `make dynamic-range` | the model fitted afresh at every corner, its dynamic range in 2 MHz with its parts, outside CI; writes `doc/dynamic_range.rst` |
-| `make results RUN=...` | writes the results tables of the datasheet (`doc/results.rst`) and of this README from the values of the last `make test` or `make signoff`, naming the run given |
-| `make plots` | redraws the datasheet curves in `doc/` from the typical runs of `make` (needs matplotlib 3.11) |
+| `make results RUN=...` | writes the results tables of the datasheet (`doc/results.rst`) and of this README, the pair's among them, from the values of the last `make test` or `make signoff`, naming the run given |
+| `make plots` | redraws the datasheet curves in `doc/` from the typical runs of `make`, or from `RUNS`, a spec folder of `signoff run`; with `PAIR_RUNS`, the pair's spec folder, also its image-rejection plot (needs matplotlib 3.11) |
 | `make test` | the same build with the flow, then pytest, the own layout checks, then `signoff run` on every configuration in `signoff/` side by side, each log followed by the ngspice CPU time of every bench run and the wall time of every fault, then prints `signoff/pending` (this is what `.ci/run` calls); 993 s on 8 cores in the clean-clone run on ea116a4, of which the sign-off spec stage took 530 s and the faults 291 s, both waiting last on the sequencer's Icarus bench |
 
 The sequencer bench (`tb/seq_tb.sv`, run by `tb/sequencer.py`) checks every
@@ -278,13 +326,13 @@ don't use, or the reverse.
 | folder | content |
 |---|---|
 | `design/` | xschem leaves, drawn by hand |
-| `netlist/` | hand-written SPICE levels `ota_cmfb.spice`, `tia_core.spice` and `alma_tia.spice` |
+| `netlist/` | hand-written SPICE levels: `ota_cmfb.spice`, `tia_core.spice` and `alma_tia.spice` for the single macro, `tia_channel.spice`, `tia_iq_core.spice` and `alma_tia_iq.spice` for the pair |
 | `layout/` | the Magic script of the core, its GDS finishing step and the own rule checks |
 | `rtl/` | the sequencer |
 | `flow/` | the sequencer's OpenROAD flow configuration and constraints, its run script, the CDL to SPICE step and the reader of its reports |
 | `sizing/` | the EKV device fit, its generated table and the Miller sizing procedure |
 | `model/` | the behavioural model, its command bench and its records; `doc/model.rst` explains the model and what sets IM3 |
 | `tb/` | ngspice benches, their shared parts, the measurement scripts and the crossing corners |
-| `signoff/` | the sign-off configurations (`alma_tia.toml` for the macro, `ota_cmfb.toml` for the drawn core), the copied limits and the open list |
+| `signoff/` | the sign-off configurations (`alma_tia.toml` for the macro, `alma_tia_iq.toml` for the I/Q pair, `ota_cmfb.toml` for the drawn core), the copied limits and the open list |
 | `tests/` | pytest, its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the design failure notes, the crossing runs and the plots |

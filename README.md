@@ -45,7 +45,7 @@ The pair `alma_tia_iq` places two such channels around the shared parts:
    |   v          v        v         v                                |
    |  INP_I, INN_I --> channel I (ota, cmfb, 2 x fb_net, wake_sw,     |
    |                   out_boost) ------------------> OUTP_I, OUTN_I  |
-   |  INP_Q, INN_Q --> channel Q, the same ----------> OUTP_Q, OUTN_Q  |
+   |  INP_Q, INN_Q --> channel Q, the same ----------> OUTP_Q, OUTN_Q |
    +------------------------------------------------------------------+
 ```
 

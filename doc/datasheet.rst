@@ -242,6 +242,97 @@ commit ea116a4).
 
 .. image:: gain_change_tt.png
 
+The matched I/Q pair
+--------------------
+``alma_tia_iq`` holds two channels, I and Q, for the two mixer outputs of a
+low-IF receiver. Each channel is the single macro's amplifier: an OTA with its
+CMFB, two feedback networks with their GAIN switches, the wake switches and
+the output-stage boost (``netlist/tia_channel.spice``). The channels share the
+IBIAS input, one bias bank, one VDD/3 reference and one sequencer, so they
+wake together, sit at the same GAIN step and raise one READY.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - in the pair
+   * - IBIAS, nbias
+     - shared: 10 uA in for both channels, one NMOS diode
+   * - pbias
+     - one diode leg of 40 uA a channel in ``bias_bank_iq``, each with its
+       own series switch and pull-up, so each line settles as in the single
+       macro
+   * - vcm
+     - shared: ``vcm_ref_iq``, four equal rppd units, its lower leg sized
+       for both CMFB dividers in parallel
+   * - sequencer
+     - shared: PD_A, PRESET and HOLD drive both channels' switches; the step
+       lines reach each channel through its own kit buffers (buf_2, buf_4,
+       buf_8), so the sequencer's step outputs carry one channel's load
+   * - GAIN, READY
+     - shared: both channels at the same step, READY once both are valid
+
+The pins are those of the single macro with a channel's suffix on the
+analog ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - kind
+     - use
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - INP_I, INN_I, INP_Q, INN_Q
+     - analog in
+     - the two mixer outputs
+   * - OUTP_I, OUTN_I, OUTP_Q, OUTN_Q
+     - analog out
+     - 2 pF load each, common mode VDD/3
+   * - IBIAS
+     - analog in
+     - 10 uA for both channels, parked at VDD in power-down
+   * - CLK, PD, GAIN0, GAIN1
+     - digital in
+     - as the single macro; GAIN sets both channels
+   * - READY
+     - digital out
+     - high once both channels' outputs are valid
+
+The pair's rows are the project's own and are given at every corner in the
+table I/Q pair rows of the results above. The wake rows come from the pair
+with its sequencer, started from power-down and, in a run of its own, from
+all four outputs and inputs at VDD. The lines that now run to both channels
+(pbias, nbias, vcm, pd_a, preset, hold and the step lines) carry estimated
+wire loads of 25 to 50 fF in the pair's level.
+
+Image rejection depends on how well the two channels match in gain and
+phase. The pair ac bench takes each channel's transimpedance at 1 MHz from a
+small-signal run with only that channel driven, and forms the image rejection
+from the gain ratio g and the phase difference p as
+10 log10((1 + 2 g cos p + g^2) / (1 - 2 g cos p + g^2)). Over 30 seeded
+mismatch samples at tt and every GAIN step the gain error stays within about
+0.7% and the phase difference within about 0.1 deg, while 40 dB allows about
+2% or 1.15 deg. The plot shows every sample against the 40 dB contour.
+
+.. image:: pair_irr_tt.png
+
+Crosstalk is taken in the same runs as the undriven channel's differential
+output against the driven one's. With ideal supply and ground and no layout
+coupling (the pair is not drawn yet), the only paths are the shared bias
+lines and vcm, which carry common mode, so the figure comes from mismatch
+alone and lies far below the -60 dBc row. A channel overloaded by an 800 uA
+pulse of 100 ns leaves the other channel's tone unchanged to well under
+0.01 dB, and both channels are back within 1% of their undisturbed waveforms
+about 160 ns after the pulse.
+
+The pair's active supply row (5.0 mA at tt) is judged at GAIN 00, where the
+wake bench runs. The pair ac bench's operating point at tt draws 4.87 mA at
+GAIN 00 to 10 and 6.22 mA at GAIN 11, where each channel's output-stage boost
+is on (bench supply with its 10 uA bias generator, ``signoff sim`` on commit
+77dd0f7).
+
 Curves
 ------
 The curves below were drawn by ``doc/plots.py`` from the tt runs of the ac,

@@ -15,12 +15,6 @@ COLUMNS = ("out_diff_i", "out_cm_i", "out_diff_q", "out_cm_q", "ready", "hold", 
 CONTROLS = ("hold", "preset", "pd_a")
 
 
-def load(path):
-    data = measure.read_columns(path, 2 * len(COLUMNS))
-    time = data[0]
-    return time, {name: data[2 * k + 1] for k, name in enumerate(COLUMNS)}
-
-
 def channel_wave(wave, channel):
     """One channel's waveforms under the names that post_wake reads."""
     view = {name: wave[name] for name in ("ready", "hold", "nbias", "vcm", "force")}
@@ -88,7 +82,7 @@ def main():
     try:
         data = measure.read_columns(os.path.join(folder, "pair_wake_reference.txt"), 4, least=1)
         references = {"i": data[1][0], "q": data[3][0]}
-        time, wave = load(os.path.join(folder, "pair_wake_start.txt"))
+        time, wave = post_wake.load(os.path.join(folder, "pair_wake_start.txt"), COLUMNS)
         printed = report(time, wave, vdd, references)
     except measure.MeasureError as error:
         raise SystemExit(f"post_pair_wake: {error}") from None

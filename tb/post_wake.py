@@ -18,10 +18,10 @@ COLUMNS = ("out_diff", "out_cm", "ready", "hold", "supply", "pbias_vsg", "nbias"
 BIAS_LINES = ("pbias_vsg", "nbias", "vcm")
 
 
-def load(path):
-    data = measure.read_columns(path, 2 * len(COLUMNS))
+def load(path, columns=COLUMNS):
+    data = measure.read_columns(path, 2 * len(columns))
     time = data[0]
-    return time, {name: data[2 * k + 1] for k, name in enumerate(COLUMNS)}
+    return time, {name: data[2 * k + 1] for k, name in enumerate(columns)}
 
 
 def from_rails(time, wave):

@@ -159,18 +159,6 @@ def test_run_without_supply_voltage_fails(monkeypatch, tmp_path):
         post_pair_wake.main()
 
 
-def test_timeline_agrees_with_the_deck():
-    units = {"n": 1e-9, "u": 1e-6}
-    lines = open(DECK).read().splitlines()
-    params = next(line for line in lines if line.startswith(".param release="))
-    params = {name: float(number) * units[unit] for name, number, unit in re.findall(r"(\w+)=([\d.]+)([nu])", params)}
-    assert params["release"] == pytest.approx(post_wake.RELEASE)
-    assert params["tone_start"] == pytest.approx(post_wake.TONE_START)
-    assert params["tone_stop"] == pytest.approx(post_wake.TONE_STOP)
-    stop = next(line for line in lines if line.startswith("tran ")).split()[2]
-    assert float(stop[:-1]) * units[stop[-1]] == pytest.approx(post_wake.TONE_STOP)
-
-
 def test_deck_writes_the_columns_that_the_script_reads():
     lines = open(DECK).read().splitlines()
     written = next(line for line in lines if line.startswith("wrdata pair_wake_start.txt")).split()[2:]

@@ -125,9 +125,10 @@ def test_run_without_supply_voltage_fails(monkeypatch, tmp_path):
         post_wake.main()
 
 
-def test_timeline_agrees_with_the_deck():
+@pytest.mark.parametrize("deck", [DECK, os.path.join(os.path.dirname(DECK), "pair_wake.sp")])
+def test_timeline_agrees_with_the_deck(deck):
     units = {"n": 1e-9, "u": 1e-6}
-    lines = open(DECK).read().splitlines()
+    lines = open(deck).read().splitlines()
     params = next(line for line in lines if line.startswith(".param release="))
     params = {name: float(number) * units[unit] for name, number, unit in re.findall(r"(\w+)=([\d.]+)([nu])", params)}
     assert params["release"] == pytest.approx(post_wake.RELEASE)

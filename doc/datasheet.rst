@@ -238,7 +238,7 @@ in, from 00 to 11 and back. The output is within 1% of its new value at most
 300 ns after the step lines move (row gain_change_settle), which leaves READY
 at least 50 ns after it. At tt the step down to 11 settles in 36 ns and the
 step up to 00 in 108 ns, the time constant of Rf Cf at 00 (sign-off run on
-commit ea116a4).
+commit 7b0da41).
 
 .. image:: gain_change_tt.png
 
@@ -312,9 +312,11 @@ phase. The pair ac bench takes each channel's transimpedance at 1 MHz from a
 small-signal run with only that channel driven, and forms the image rejection
 from the gain ratio g and the phase difference p as
 10 log10((1 + 2 g cos p + g^2) / (1 - 2 g cos p + g^2)). Over 30 seeded
-mismatch samples at tt and every GAIN step the gain error stays within about
-0.7% and the phase difference within about 0.1 deg, while 40 dB allows about
-2% or 1.15 deg. The plot shows every sample against the 40 dB contour.
+mismatch samples at tt and every GAIN step the gain error stays within 0.65%
+and the phase difference within 0.11 deg, while 40 dB allows about 2% or
+1.15 deg, and the image rejection is 49.7 dB at worst (GAIN 00). The plot
+shows every sample against the 40 dB contour (sign-off run on commit 7b0da41,
+``.ci/run`` on a clean clone).
 
 .. image:: pair_irr_tt.png
 
@@ -322,10 +324,10 @@ Crosstalk is taken in the same runs as the undriven channel's differential
 output against the driven one's. With ideal supply and ground and no layout
 coupling (the pair is not drawn yet), the only paths are the shared bias
 lines and vcm, which carry common mode, so the figure comes from mismatch
-alone and lies far below the -60 dBc row. A channel overloaded by an 800 uA
-pulse of 100 ns leaves the other channel's tone unchanged to well under
-0.01 dB, and both channels are back within 1% of their undisturbed waveforms
-about 160 ns after the pulse.
+alone: -144.5 dBc at worst over the 30 samples, against the -60 dBc row. A
+channel overloaded by an 800 uA pulse of 100 ns changes the other channel's
+tone by 6e-6 dB, and both channels are back within 1% of their undisturbed
+waveforms 163 ns after the pulse (same run).
 
 The pair's active supply row (5.0 mA at tt) is judged at GAIN 00, where the
 wake bench runs. The pair ac bench's operating point at tt draws 4.87 mA at
@@ -336,7 +338,7 @@ is on (bench supply with its 10 uA bias generator, ``signoff sim`` on commit
 Curves
 ------
 The curves below were drawn by ``doc/plots.py`` from the tt runs of the ac,
-gain-change, im3, noise and wake benches in the sign-off run on commit ea116a4
+gain-change, im3, noise and wake benches in the sign-off run on commit 7b0da41
 (``.ci/run`` on a clean clone; source: extracted core). The step curves and
 the gain-change curve are in the section GAIN steps above. Transimpedance is
 flat at 5.0 kOhm to about 8 MHz, where Cf takes over, and the input impedance

@@ -146,7 +146,7 @@ as with any asynchronous clear.
 Electrical characteristics
 --------------------------
 Every row of the specification is given below at each corner that it names,
-with its limit, followed by the project's own rows. The corners are tt (tt,
+with its limit, followed by the project's own rows and the I/Q pair's rows. The corners are tt (tt,
 1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives), ss_hot (ss, 1.08 V,
 85 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). A blank cell
 is a corner that the row does not name. The source column tells where each
@@ -412,7 +412,7 @@ Sequencer
 The sequencer is ``rtl/seq.sv``, placed and routed by the kit's stock OpenROAD
 flow (``make flow``) on a die of 140 by 140 um, the least that the platform's
 power ring accepts around its 100 um core. It has 17 flops and 93 cells in all
-(1,635 um2 of cells). Five flops sample GAIN and hold the step lines, and two
+(1,638 um2 of cells, commit 7b0da41). Five flops sample GAIN and hold the step lines, and two
 more, cleared by any difference between GAIN and the step lines, keep the gated
 clock running until they have matched for two edges. A GAIN pulse can therefore
 only let the clock gate's stop input fall, and never gives the flops a clock
@@ -447,7 +447,7 @@ are mirrored too. The core has no DRC error in the kit's KLayout deck, matches
 its schematics in LVS and passes the project's own LU.b and wide-line spacing
 checks. The bias bank, vcm_ref, the feedback networks and the wake switches
 are not drawn, because only the OTA and its CMFB are laid out in this
-release, so the whole macro's area is not known. The drawn parts are the core
+release, so the whole macro's area is not known, nor the I/Q pair's. The drawn parts are the core
 (14,201 um2) and the routed sequencer block (19,600 um2 of die).
 
 .. image:: layout.png

@@ -117,10 +117,17 @@ def settle_time(time, value, final, tolerance, start, stop):
     value = np.asarray(value, float)
     if final == 0:
         raise MeasureError("a final value of zero has no relative band")
+    return back_within(time, value - final, tolerance * abs(final), start, stop)
+
+
+def back_within(time, error, band, start, stop):
+    """Time from `start` until |error| stays within `band`, judged up to `stop`."""
+    time = np.asarray(time, float)
+    error = np.asarray(error, float)
     inside = (time >= start) & (time <= stop)
     if not np.any(inside):
         raise MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
-    outside = np.abs(value[inside] - final) > tolerance * abs(final)
+    outside = np.abs(error[inside]) > band
     if not np.any(outside):
         return 0.0
     last = np.nonzero(outside)[0][-1]

@@ -22,17 +22,6 @@ SETTLED_AT_END = 200e-9
 ROLES = {"i": (3, 1, "overload_tone_q"), "q": (1, 3, "overload_tone_i")}
 
 
-def back_within(time, error, band, start, stop):
-    """Time from `start` until |error| stays within `band`, judged up to `stop`."""
-    inside = (time >= start) & (time <= stop)
-    if not np.any(inside):
-        raise measure.MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
-    outside = np.abs(error[inside]) > band
-    if not np.any(outside):
-        return 0.0
-    return time[inside][np.nonzero(outside)[0][-1]] - start
-
-
 def overload(folder, pulsed):
     """Tone change (dB, absolute) and recovery time (s) with the pulse into channel `pulsed`."""
     tone_column, pulsed_column, stem = ROLES[pulsed]
@@ -52,7 +41,7 @@ def overload(folder, pulsed):
     settle = 0.0
     for column, band in ((tone_column, 0.01 * peak_ref), (pulsed_column, 0.01 * dc)):
         error = disturbed[column] - np.interp(time, time_ref, reference[column])
-        settle = max(settle, back_within(time, error, band, PULSE_END, STOP))
+        settle = max(settle, measure.back_within(time, error, band, PULSE_END, STOP))
     if STOP - PULSE_END - settle < SETTLED_AT_END:
         raise SystemExit(f"post_pair_overload: pulse into {pulsed.upper()}, still outside 1% "
                          f"{settle * 1e9:.0f} ns after the pulse")

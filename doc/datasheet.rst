@@ -5,15 +5,16 @@ ALMA-TIA turns the differential current of a current-driven passive mixer into
 a differential voltage with 5 kOhm of transimpedance, selectable down to
 0.625 kOhm in 6 dB steps, for the baseband of a
 low-IF receiver on IHP SG13G2. It runs from one 1.08 to 1.32 V supply over -40
-to 85 C, draws about 2.4 mA when active and at most 1.5 uA in power-down, and wakes
-in 0.8 us from the fall of PD to READY.
+to 85 C, draws about 2.4 mA when active and 1.58 uA in power-down at ff_hot, and
+wakes in 0.8 us from the fall of PD to READY.
 
 Operation
 ---------
 The amplifier is a fully differential two-stage Miller OTA with a PMOS input
 pair and an NMOS common-source second stage, closed by Rf = 2.56 kOhm in
 parallel with Cf = 8 pF on each side. The inputs sit at the output common mode,
-VDD/3, which leaves the input pair its tail headroom at 1.08 V. A
+which the CMFB sets near 0.4 V from a VDD/3 reference; this leaves the input pair
+its tail headroom at 1.08 V. A
 differential-difference amplifier senses OUTP and OUTN against VDD/3 and sets
 the CMFB share of the first-stage loads.
 
@@ -90,7 +91,9 @@ Ports
      - mixer current; DC set by the feedback to the output common mode
    * - OUTP, OUTN
      - analog out
-     - differential voltage, common mode VDD/3, 2 pF load each
+     - differential voltage, 2 pF load each; common mode 0.39 to 0.43 V at the
+       four corners and every GAIN step, set from VDD/3 (ac bench,
+       ``signoff sim`` on commit 87f7743)
    * - IBIAS
      - analog in
      - 10 uA sourced into the macro; the pin is parked at VDD in power-down,
@@ -148,7 +151,12 @@ Electrical characteristics
 Every row of the specification is given below at each corner that it names,
 with its limit, followed by the project's own rows and the I/Q pair's rows. The corners are tt (tt,
 1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives), ss_hot (ss, 1.08 V,
-85 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). A blank cell
+85 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). Every bench
+models the mixer as 1 kOhm across INP and INN and 20 pF from each of them to VSS,
+and loads each output with 2 pF. With the mixer's 20 pF across
+the inputs instead, the differential phase margin at GAIN 10 and 11 falls below
+50 deg at ff_hot (49.0 deg at both in the loop bench, ``signoff sim`` on commit
+87f7743 with the mixer so changed). A blank cell
 is a corner that the row does not name. The source column tells where each
 figure comes from:
 
@@ -289,7 +297,8 @@ analog ones:
      - the two mixer outputs
    * - OUTP_I, OUTN_I, OUTP_Q, OUTN_Q
      - analog out
-     - 2 pF load each, common mode VDD/3
+     - 2 pF load each; common mode 0.39 to 0.43 V at the four corners, set
+       from VDD/3 (results above)
    * - IBIAS
      - analog in
      - 10 uA for both channels, parked at VDD in power-down
@@ -420,9 +429,8 @@ edge between those of CLK. CLK reaches one NOR2 of the clock gate, whose other
 input is PD, so in power-down its output stays low and the free-running clock
 toggles that cell's input only. ``signoff sim`` runs of the wake bench on this
 netlist gave 0.03 uA in power-down at tt, against 0.27 uA with the earlier
-netlist (commit 51e8778), where CLK drove an inverter in front of the gate, and
-1.43 uA at ff_hot against 1.33 uA in the results above, a rise that we put down
-to the leakage of the seven added flops and the step-line buffers.
+netlist (commit 51e8778), where CLK drove an inverter in front of the gate. At
+ff_hot the macro draws 1.58 uA in power-down (results above).
 The routed block has no routing, antenna or KLayout DRC violation (the density
 rules are not run, because the block carries no metal fill). Its slack at the
 slow and fast corners is in the results above. The wake bench simulates the

@@ -252,7 +252,7 @@ leaves and the pair's macro.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, one domain for analog and logic |
 | INP, INN | analog in | mixer current; DC set by the feedback to the output common mode |
-| OUTP, OUTN | analog out | differential voltage, common mode VDD/3, 2 pF load each |
+| OUTP, OUTN | analog out | differential voltage, 2 pF load each; common mode 0.39 to 0.43 V at the four corners and every GAIN step, set from VDD/3 (ac bench, `signoff sim` on commit 87f7743) |
 | IBIAS | analog in | 10 uA sourced into the macro; the pin is parked at VDD in power-down |
 | CLK | digital in | 40 MHz, free-running, also during power-down |
 | GAIN0, GAIN1 | digital in | GAIN[1:0], the transimpedance step: 00 5.0 kOhm, 01 2.5 kOhm, 10 1.25 kOhm, 11 0.625 kOhm; static, set before PD falls or changed while active |

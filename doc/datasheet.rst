@@ -429,8 +429,7 @@ edge between those of CLK. CLK reaches one NOR2 of the clock gate, whose other
 input is PD, so in power-down its output stays low and the free-running clock
 toggles that cell's input only. ``signoff sim`` runs of the wake bench on this
 netlist gave 0.03 uA in power-down at tt, against 0.27 uA with the earlier
-netlist (commit 51e8778), where CLK drove an inverter in front of the gate. At
-ff_hot the macro draws 1.58 uA in power-down (results above).
+netlist (commit 51e8778), where CLK drove an inverter in front of the gate.
 The routed block has no routing, antenna or KLayout DRC violation (the density
 rules are not run, because the block carries no metal fill). Its slack at the
 slow and fast corners is in the results above. The wake bench simulates the
